@@ -1,0 +1,27 @@
+* loop : whole readout converting ETF phase, record for the estimator
+
+.param etf_phase = 40
+.include $ROOT/benches/etf.spice
+.include $ROOT/spice/rd_control_io.spice
+.include $ROOT/spice/ring_diffuse.spice
+.include $ROOT/benches/readout.spice
+
+* HOLD over windows 1 to 4, released before window 5 starts at 60.94 us
+VHOLD  hold_src 0  pwl(0 {vdd} 55u {vdd} 55.001u 0)
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save v(bit) v(swap) v(strobe) v(word0) v(word1) v(word2) v(word3) v(word4) v(word5) v(phase) i(vdd)
+tran 50n 264u
+
+* settled conversion, windows 5 to 20
+meas tran idd avg i(vdd) from=60.9375u to=260.9375u
+let supply = -idd * 1e6
+echo "supply_ua = $&supply"
+
+linearize v(bit) v(swap) v(strobe) v(word0) v(word1) v(word2) v(word3) v(word4) v(word5) v(phase)
+wrdata loop.dat v(bit) v(swap) v(strobe) v(word0) v(word1) v(word2) v(word3) v(word4) v(word5) v(phase)
+.endc
+.end

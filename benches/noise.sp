@@ -1,0 +1,72 @@
+* input-referred noise of rd_gm with rd_bias at 80 kHz
+*------------------------------------------------------------------------------
+* noise.sp : input-referred noise of the transconductor
+*------------------------------------------------------------------------------
+.include spice/rd_bias.spice
+.include spice/rd_gm.spice
+
+* supplies
+VDD    vdd    0      {vdd}
+VSB    vdd    vddb   0
+VSG    vdd    vddg   0
+
+* 5 uA reference
+* Its own shunt is made noiseless to keep the figure to the IP's own noise.
+IREF   vddb   ibias  5u
+RREF   vddb   ibias  10meg  noisy=0
+CREF   vddb   ibias  1p
+
+* thermopile, 2 x 10 kohm at 0.3 V, noiseless
+* The resistors' own share is printed apart as source_nv_rthz.
+VCM    cm     0      0.3
+VIN    inps   cm     dc 0  ac 1
+RSP    inps   inp    10k    noisy=0
+RSN    cm     inn    10k    noisy=0
+
+* circuit
+XBIAS  vddb   0  ibias  vbp  vbpc  vbn  vbnc                    rd_bias
+XGM    vddg   0  inp  inn  vbp  vbpc  vbn  vbnc  outp  outn     rd_gm
+
+* stand-in for rd_demod and rd_cco_pair input
+* One diode per side near 0.6 V at 2 uA, with the switch and wiring capacitance.
+VSP    outp   loadp  0
+VSN    outn   loadn  0
+XLP    loadp  loadp  0  0  sky130_fd_pr__nfet_01v8  w=4  l=1  ad=1.16  as=1.16  pd=8.58  ps=8.58
+XLN    loadn  loadn  0  0  sky130_fd_pr__nfet_01v8  w=4  l=1  ad=1.16  as=1.16  pd=8.58  ps=8.58
+CLP    loadp  0  50f
+CLN    loadn  0  50f
+
+* differential output current, 1 V per uA
+HP     idp    0      VSP  1meg
+HN     idiff  idp    VSN  -1meg
+
+* simulation temperature in C
+BTEMP  tc     0      v=temper
+
+.control
+set num_threads=1
+save all
+
+op
+let pair_vsd_v = min(v(xgm.sa) - v(outp), v(xgm.sb) - v(outn))
+let tail_vsd_v = min(v(vdd) - v(xgm.tailm), v(xgm.tailm) - v(xgm.tail))
+let sink_vsd_v = min(min(v(xgm.da), v(xgm.db)), min(v(outp) - v(xgm.da), v(outn) - v(xgm.db)))
+let out_v = min(v(outp), v(outn))
+let iout_ua = i(vsp) * 1e6
+let idd_bias_ua = i(vsb) * 1e6
+let idd_gm_ua = i(vsg) * 1e6
+let idd_bias_gm_ua = idd_bias_ua + idd_gm_ua
+let source_nv_rthz = sqrt(4 * 1.380649e-23 * (v(tc) + 273.15) * 20e3) * 1e9
+print pair_vsd_v tail_vsd_v sink_vsd_v out_v iout_ua source_nv_rthz
+print idd_bias_ua idd_gm_ua idd_bias_gm_ua
+
+ac lin 1 80k 80k
+let gm_us = mag(v(idiff)) / mag(v(inp) - v(inn))
+print gm_us
+
+noise v(idiff) VIN lin 1 80k 80k 1
+setplot noise1
+let input_nv_rthz = inoise_spectrum * 1e9
+print input_nv_rthz
+.endc
+.end

@@ -1,0 +1,49 @@
+*------------------------------------------------------------------------------
+* readout.spice : whole readout with ETF model and bench sources
+*------------------------------------------------------------------------------
+* The deck that includes this file drives node hold_src and sets etf_phase.
+
+* supplies, VDD ramped in 2 us so that the rings start as on a chip
+VDD    vdd    0  pwl(0 0 2u {vdd})
+VDDH   vddh   0  {vheat}
+VSS    vss    0  0
+
+* 5 uA reference with 10 Mohm and 1 pF source impedance
+VBREF  bref   0  pwl(0 0 2u {vdd})
+IBIAS  bref   ibias  pwl(0 0 2u 5u)
+RBIAS  ibias  0  10meg
+CBIAS  ibias  0  1p
+
+* heater clock at 0 deg, references lag it by 90 and 135 deg, 1 ns edges
+VCLK   clk_src  0  pulse(0 {vdd} 0       1n 1n 6.249u 12.5u)
+VREF0  ref0_src 0  pulse(0 {vdd} 3.125u  1n 1n 6.249u 12.5u)
+VREF45 ref45_src 0 pulse(0 {vdd} 4.6875u 1n 1n 6.249u 12.5u)
+RCLK   clk_src   clk_heat  100
+RREF0  ref0_src  ref0      100
+RREF45 ref45_src ref45     100
+
+* reset released after 3 us
+VRST   rst_src  0  pwl(0 0 3u 0 3.001u {vdd})
+RRST   rst_src  rst_n  1k
+RHOLD  hold_src hold   1k
+
+* ETF phase kept as a node for the record
+VPHASE phase  0  {etf_phase}
+
+* ETF with heater
+XETF   vddh heat inp inn  etf_bench  lag={etf_phase}
+
+* readout
+XDUT   vdd vddh vss ibias inp inn clk_heat heat ref0 ref45 rst_n hold
++      bit swap strobe word0 word1 word2 word3 word4 word5  ring_diffuse
+
+* output loads, one hd inverter each
+XLB   bit    vss vss vdd vdd nbit    sky130_fd_sc_hd__inv_1
+XLS   swap   vss vss vdd vdd nswap   sky130_fd_sc_hd__inv_1
+XLT   strobe vss vss vdd vdd nstrobe sky130_fd_sc_hd__inv_1
+XLW0  word0  vss vss vdd vdd nword0  sky130_fd_sc_hd__inv_1
+XLW1  word1  vss vss vdd vdd nword1  sky130_fd_sc_hd__inv_1
+XLW2  word2  vss vss vdd vdd nword2  sky130_fd_sc_hd__inv_1
+XLW3  word3  vss vss vdd vdd nword3  sky130_fd_sc_hd__inv_1
+XLW4  word4  vss vss vdd vdd nword4  sky130_fd_sc_hd__inv_1
+XLW5  word5  vss vss vdd vdd nword5  sky130_fd_sc_hd__inv_1

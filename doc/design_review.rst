@@ -1,0 +1,154 @@
+.. ---------------------------------------------------------------------------
+.. design_review.rst : review findings and what covers them
+.. ---------------------------------------------------------------------------
+
+Design review
+=============
+
+1. Findings of the plan's review
+--------------------------------
+
+The plan was reviewed before design work by reviewers who had no part in it.
+The table below keeps each finding with its failing case, its severity, the fix
+taken and the test or run that covers it. Where a cover waits for a part that
+is not built yet, the row says so, and the part is listed in signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 32 8 28 27
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR1
+     - BIT and WORD of one strobe came from different periods, so an isolated
+       zero at 40 deg unwrapped to -42 instead of +22 and the residue was off
+       by about 73 counts (7.5 deg).
+     - high
+     - WORD is the state S and BIT the decision taken from it, both registered
+       at the same heater clock edge. The swap sign of a window is the one in
+       force during it.
+     - tests/test_estimator.py (shifted record, BIT of another period, both
+       refused); the loop bench refuses a record whose window gains do not
+       fit their references. The logic bench case near 22 deg waits for the
+       logic bench.
+   * - DR2
+     - A sinusoidal ETF was assumed. With square heating the REF0 gain at
+       40 deg is 0.936 of the fundamental's and a sinusoidal inverse reads
+       42.0 deg.
+     - high
+     - D0(p) and D45(p) with odd harmonics to the 15th (ring_diffuse/etf.py),
+       used by the estimator and the test records.
+     - tests/test_estimator.py at 5 and 40 deg on records of the harmonic ETF.
+       The model agreement row waits for the model.
+   * - DR3
+     - Standard pfet_01v8 leaves the cascoded tail 0.2 V at 1.62 V, and lvt
+       with its well on its sources leaves the pair 30 mV.
+     - high
+     - pfet_01v8_lvt pair with its well on VDD.
+     - noise bench prints pair_vsd_v, tail_vsd_v and sink_vsd_v at every
+       corner. The crossing runs wait for the corner closure.
+   * - DR4
+     - The noise bench would have measured the thermopile's 2 x 10 kohm.
+     - medium-high
+     - Noiseless source resistance, output current read through sense
+       sources, the source's share printed apart.
+     - noise bench (input_nv_rthz and source_nv_rthz).
+   * - DR5
+     - Binary counters captured across clock domains read 0x1F for a step
+       from 0x0F to 0x10.
+     - high
+     - Gray counters on both edges of each oscillator, captured on REF45's
+       falling edge and used 1.56 us later.
+     - rtl/rd_control.sv. The mid-transition case of the logic bench and the
+       flow's slack rows wait for later work.
+   * - DR6
+     - A per-period word was unwrapped in a window too narrow for G = 47 with
+       3 sigma mismatch, costing 3.15 deg.
+     - high
+     - WORD carries S modulo 64, unwrapped by the sign that BIT gives.
+     - tests/test_estimator.py at 41 deg and at 4 sigma mismatch with a gain
+       of 40 counts.
+   * - DR7
+     - Swapping steps the oscillator inputs by twice the chopped offset, and
+       a 46 ns input time constant turns that into 1.3 deg.
+     - high
+     - Oscillator input time constant of 10 ns or less.
+     - cco bench prints tau_a_ns and tau_b_ns. The loop run with one sink
+       widened by 4 % and the model's term wait for later work.
+   * - DR8
+     - HOLD left the decision running, so words were unwrapped in the wrong
+       window and the loop gave ones for 260 periods after release.
+     - high
+     - HOLD keeps SEL and BIT at 0 and clears S after each strobe. The first
+       window after release starts from S = 0 with SWAP at 0.
+     - openloop bench; the loop bench runs four HOLD windows before every
+       record. The logic bench's HOLD entry and exit wait for later work.
+   * - DR9
+     - A record truncated by an even number of periods passed.
+     - medium
+     - A record declares its period count and starts at release. Another
+       count, an odd count or a first SWAP of 1 is refused.
+     - tests/test_estimator.py (truncated by one and by two periods, odd
+       count).
+   * - DR10
+     - The budget had no flicker term. Small sinks alone gave 40 nV/rtHz.
+     - high
+     - Sinks of 252 um2 each and a pair of 300 um2 with L = 1.5 um.
+     - noise bench at the slow corner, 125 C.
+   * - DR11
+     - Harmonics, Gm at 125 C and Kcco at the fast corner left the count gain
+       near the 16-count limit.
+     - high
+     - Gm near 234 uS, I0 of 2 uA, a gain of about 27 counts at typical.
+     - openloop bench at every corner.
+   * - DR12
+     - A loop run with 32 MHz rings took about 16 minutes.
+     - high
+     - Rings near 12 MHz with both edges counted, and the CPU time of the
+       loop deck measured.
+     - doc/failures.rst and README.rst give the measured CPU time.
+   * - DR13
+     - Swapping breaks the first-order shaping of count quantisation, and
+       with bits that follow SWAP a fit of scale and mismatch from the record
+       alone fails.
+     - high
+     - The count scale is fitted over every window with the HOLD words that
+       precede the record, so it stays defined when bits follow SWAP. Each
+       oscillator's edges are counted in the test records.
+     - tests/test_estimator.py at 22.5 deg with 16 counts of mismatch and at
+       a whole-number advance. At 5 deg with exactly 300 counts a window the
+       estimate reads 1.7 deg low, which stays a listed miss. The resolution
+       row waits for the model.
+
+2. Second review
+----------------
+
+A second reading of the plan against the specification gave two more cases.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 30 30
+
+   * - Case
+     - Failing case
+     - Disposition
+     - Covered by
+   * - 1
+     - The offset row's model has no input for switch charge injection or for
+       the pair and sink offset X, so 2 deg of demodulator offset at 3 sigma
+       would pass with every row green.
+     - Not built yet. The offset command must take X and the net injected
+       charge per reference and swap edge, measured for each mismatch sample
+       on rd_gm and rd_demod loaded by rd_cco_pair.
+     - signoff/pending row of phase_offset.
+   * - 2
+     - At 40 deg with 0.5 deg of lag, a 16-period record can hold no REF0
+       window after the first, so every observed gain is scale x D45(p) and
+       the scale is undefined.
+     - Fixed. Every record is preceded by an even number of HOLD words (REF0
+       gains of both SWAP signs), and the estimator fits the scale over them
+       and the record together.
+     - tests/test_estimator.py (all-ones record at 40.5 deg).

@@ -1,0 +1,188 @@
+//------------------------------------------------------------------------------
+// rd_control.sv : conversion control of the phase delta-sigma loop
+//------------------------------------------------------------------------------
+
+//------------------------------------------------------------------------------
+// Gray counter
+//------------------------------------------------------------------------------
+// The count register itself is Gray coded, so the bus that crosses to the
+// capture domain never changes more than one bit per oscillator edge.
+module rd_gray_counter #(
+  parameter int WIDTH   = 10,
+  parameter bit FALLING = 1'b0
+) (
+  input  logic             clk,
+  input  logic             rst_n,
+  output logic [WIDTH-1:0] gray
+);
+
+  logic [WIDTH-1:0] binary;
+  logic [WIDTH-1:0] binary_next;
+  logic [WIDTH-1:0] gray_next;
+
+  always_comb begin
+    binary[WIDTH-1] = gray[WIDTH-1];
+    for (int i = WIDTH - 2; i >= 0; i--)
+      binary[i] = binary[i+1] ^ gray[i];
+  end
+
+  assign binary_next = binary + 1'b1;
+  assign gray_next   = binary_next ^ (binary_next >> 1);
+
+  generate
+    if (FALLING) begin : g_falling
+      always_ff @(negedge clk or negedge rst_n)
+        if (!rst_n) gray <= '0;
+        else        gray <= gray_next;
+    end else begin : g_rising
+      always_ff @(posedge clk or negedge rst_n)
+        if (!rst_n) gray <= '0;
+        else        gray <= gray_next;
+    end
+  endgenerate
+
+endmodule
+
+//------------------------------------------------------------------------------
+// Control
+//------------------------------------------------------------------------------
+module rd_control #(
+  parameter int COUNT_WIDTH = 10,
+  parameter int STATE_WIDTH = 12
+) (
+  input  logic       clk_heat,
+  input  logic       ref45,
+  input  logic       osc_a,
+  input  logic       osc_b,
+  input  logic       rst_n,
+  input  logic       hold,
+  output logic       sel,
+  output logic       swap,
+  output logic       bit_out,
+  output logic [5:0] word,
+  output logic       strobe
+);
+
+  localparam int W = COUNT_WIDTH;
+  localparam int S = STATE_WIDTH;
+
+  function automatic logic [W-1:0] gray_to_binary(input logic [W-1:0] gray);
+    gray_to_binary[W-1] = gray[W-1];
+    for (int i = W - 2; i >= 0; i--)
+      gray_to_binary[i] = gray_to_binary[i+1] ^ gray[i];
+  endfunction
+
+  //----------------------------------------------------------------------------
+  // Oscillator edge counters
+  //----------------------------------------------------------------------------
+  logic [W-1:0] gray_a_rise, gray_a_fall, gray_b_rise, gray_b_fall;
+
+  rd_gray_counter #(.WIDTH(W), .FALLING(1'b0)) u_count_a_rise (.clk(osc_a), .rst_n, .gray(gray_a_rise));
+  rd_gray_counter #(.WIDTH(W), .FALLING(1'b1)) u_count_a_fall (.clk(osc_a), .rst_n, .gray(gray_a_fall));
+  rd_gray_counter #(.WIDTH(W), .FALLING(1'b0)) u_count_b_rise (.clk(osc_b), .rst_n, .gray(gray_b_rise));
+  rd_gray_counter #(.WIDTH(W), .FALLING(1'b1)) u_count_b_fall (.clk(osc_b), .rst_n, .gray(gray_b_fall));
+
+  //----------------------------------------------------------------------------
+  // Window boundary (REF45 falling)
+  //----------------------------------------------------------------------------
+  // Everything registered here is read in the CLK_HEAT domain 1.5625 us later,
+  // when it has long settled. The oscillator buses are Gray coded and asynchronous.
+  logic [W-1:0] capture_a_rise, capture_a_fall, capture_b_rise, capture_b_fall;
+  logic         started;        // baseline taken
+  logic         window_hold;    // mode of the window now running
+  logic         ended_valid;    // a whole window has ended
+  logic         ended_swap;
+  logic         ended_hold;
+
+  always_ff @(negedge ref45 or negedge rst_n)
+    if (!rst_n) begin
+      capture_a_rise <= '0;
+      capture_a_fall <= '0;
+      capture_b_rise <= '0;
+      capture_b_fall <= '0;
+      started        <= 1'b0;
+      swap           <= 1'b0;
+      window_hold    <= 1'b0;
+      ended_valid    <= 1'b0;
+      ended_swap     <= 1'b0;
+      ended_hold     <= 1'b0;
+    end else begin
+      capture_a_rise <= gray_a_rise;
+      capture_a_fall <= gray_a_fall;
+      capture_b_rise <= gray_b_rise;
+      capture_b_fall <= gray_b_fall;
+
+      // record of the window that ends here
+      ended_valid <= started;
+      ended_swap  <= swap;
+      ended_hold  <= window_hold;
+
+      // next window
+      started     <= 1'b1;
+      window_hold <= hold;
+      if (!started || (window_hold && !hold))
+        swap <= 1'b0;
+      else
+        swap <= !swap;
+    end
+
+  //----------------------------------------------------------------------------
+  // Integrator and decision (CLK_HEAT rising)
+  //----------------------------------------------------------------------------
+  logic [W-1:0]        total_a, total_b;
+  logic [W-1:0]        last_a, last_b;
+  logic [W-1:0]        count_a, count_b;
+  logic signed [S-1:0] difference;
+  logic signed [S-1:0] step;
+  logic signed [S-1:0] state;
+  logic signed [S-1:0] state_next;
+  logic                decision;
+  logic                strobe_set, strobe_clear;
+
+  // Totals wrap modulo 2^W, and one window holds fewer than 2^W edges of
+  // each oscillator, so the differences below are exact.
+  assign total_a = gray_to_binary(capture_a_rise) + gray_to_binary(capture_a_fall);
+  assign total_b = gray_to_binary(capture_b_rise) + gray_to_binary(capture_b_fall);
+  assign count_a = total_a - last_a;
+  assign count_b = total_b - last_b;
+
+  assign difference = $signed({{(S-W){1'b0}}, count_a}) - $signed({{(S-W){1'b0}}, count_b});
+  assign step       = ended_swap ? -difference : difference;
+  assign state_next = ended_hold ? step : state + step;
+  assign decision   = !ended_hold && (state_next > 0);
+
+  always_ff @(posedge clk_heat or negedge rst_n)
+    if (!rst_n) begin
+      last_a     <= '0;
+      last_b     <= '0;
+      state      <= '0;
+      sel        <= 1'b0;
+      bit_out    <= 1'b0;
+      word       <= '0;
+      strobe_set <= 1'b0;
+    end else begin
+      last_a <= total_a;
+      last_b <= total_b;
+
+      if (ended_valid) begin
+        state      <= ended_hold ? '0 : state_next;
+        sel        <= decision && !window_hold;
+        bit_out    <= decision;
+        word       <= state_next[5:0];
+        strobe_set <= !strobe_set;
+      end
+    end
+
+  //----------------------------------------------------------------------------
+  // Strobe
+  //----------------------------------------------------------------------------
+  // STROBE is high from the CLK_HEAT rising edge that registers a word to the
+  // next falling edge. It is the XOR of two flops on opposite edges, which
+  // never change together, so it cannot glitch.
+  always_ff @(negedge clk_heat or negedge rst_n)
+    if (!rst_n) strobe_clear <= 1'b0;
+    else        strobe_clear <= strobe_set;
+
+  assign strobe = strobe_set ^ strobe_clear;
+
+endmodule

@@ -1,0 +1,62 @@
+rd_control through d_cosim: hold words, swap and integrator at the pins
+*------------------------------------------------------------------------------
+* control_cosim.sp : rd_control_io at the typical corner
+*------------------------------------------------------------------------------
+.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
+.include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+.include $ROOT/spice/rd_control_io.spice
+
+.param vdd = 1.8
+.temp 27
+.option seed=1
+
+*------------------------------------------------------------------------------
+* sources
+*------------------------------------------------------------------------------
+* REF45 falls 1.5625 us before each CLK_HEAT rise (45 degrees of 12.5 us)
+VDD   vdd  0  {vdd}
+VCLK  clk_src    0  PULSE(0 {vdd} 1.862u 1n 1n 6.249u 12.5u)
+VREF  ref45_src  0  PULSE({vdd} 0 0.2995u 1n 1n 6.249u 12.5u)
+VOSA  osca_src   0  PULSE(0 {vdd} 7n 1n 1n 40.667n 83.333n)
+VOSB  oscb_src   0  PULSE(0 {vdd} 19n 1n 1n 44.455n 90.909n)
+VRST  rst_src    0  PWL(0 0 100n 0 101n {vdd})
+VHLD  hold_src   0  PWL(0 {vdd} 32u {vdd} 32.001u 0)
+
+RCLK  clk_src    clk_heat  1k
+RREF  ref45_src  ref45     1k
+ROSA  osca_src   osca      1k
+ROSB  oscb_src   oscb      1k
+RRST  rst_src    rst_n     1k
+RHLD  hold_src   hold      1k
+
+*------------------------------------------------------------------------------
+* logic under test
+*------------------------------------------------------------------------------
+XCTL vdd 0 clk_heat ref45 osca oscb rst_n hold
++    sel swap bit word0 word1 word2 word3 word4 word5 strobe  rd_control_io
+
+* estimated gate loads of the next stage
+CL0  sel     0  5f
+CL1  swap    0  5f
+CL2  bit     0  5f
+CL3  word0   0  5f
+CL4  word1   0  5f
+CL5  word2   0  5f
+CL6  word3   0  5f
+CL7  word4   0  5f
+CL8  word5   0  5f
+CL9  strobe  0  5f
+
+*------------------------------------------------------------------------------
+* analysis
+*------------------------------------------------------------------------------
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save clk_heat ref45 hold sel swap bit word0 word1 word2 word3 word4 word5 strobe
+tran 5n 65.5u 0 20n
+wrdata control_cosim.txt clk_heat ref45 hold sel swap bit word0 word1 word2 word3 word4 word5 strobe
+rusage totalcputime
+.endc
+.end

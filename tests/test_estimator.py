@@ -1,0 +1,169 @@
+#------------------------------------------------------------------------------
+# test_estimator.py : phase estimator on records of known phase
+#------------------------------------------------------------------------------
+import dataclasses
+from pathlib import Path
+
+import pytest
+
+from ring_diffuse import estimator, etf
+from ring_diffuse.estimator import RecordError, estimate, format_record, parse, read
+
+from loopsim import make_record
+
+CASES = Path(__file__).parent / "cases"
+TOLERANCE = 0.5      # deg, a quarter of the whole-circuit limit
+
+
+def phase_of(record):
+    return estimate(record).phase_deg
+
+
+#------------------------------------------------------------------------------
+# known answers
+#------------------------------------------------------------------------------
+# The two reference orders are the two ways REF0 and REF45 windows fall on
+# the SWAP signs: oscillator A faster (REF45 windows mostly on one sign) and
+# oscillator B faster (on the other).
+@pytest.mark.parametrize("phase", [5.0, 40.0])
+@pytest.mark.parametrize("mismatch", [16.0, -16.0])
+def test_known_phase_both_orders(phase, mismatch):
+    assert phase_of(make_record(phase, mismatch=mismatch)) == pytest.approx(phase, abs=TOLERANCE)
+
+
+@pytest.mark.parametrize("phase", [5.0, 40.0])
+def test_factor_of_two_in_scale_is_seen(phase):
+    low, high = make_record(phase, mismatch=16.0, gain=19.0), make_record(phase, mismatch=16.0, gain=38.0)
+    assert phase_of(low) == pytest.approx(phase, abs=TOLERANCE)
+    assert phase_of(high) == pytest.approx(phase, abs=TOLERANCE)
+    halved = dataclasses.replace(high, hold=[word // 2 for word in high.hold])
+    try:
+        wrong = phase_of(halved)
+    except RecordError:
+        return
+    assert abs(wrong - phase) > 2 * TOLERANCE
+
+
+def test_swapped_reference_edge_is_seen(monkeypatch):
+    record = make_record(40.0)
+    monkeypatch.setattr(etf, "d0", lambda phase: etf.gain(phase, 45.0))
+    monkeypatch.setattr(etf, "d45", lambda phase: etf.gain(phase, 0.0))
+    try:
+        wrong = phase_of(record)
+    except RecordError:
+        return
+    assert abs(wrong - 40.0) > 2 * TOLERANCE
+
+
+def test_reversed_sign_is_refused():
+    record = make_record(40.0)
+    negated = dataclasses.replace(record, bits=[1 - bit for bit in record.bits],
+                                  words=[(-word) % 64 for word in record.words])
+    with pytest.raises(RecordError):
+        phase_of(negated)
+
+
+def test_all_ones_record_has_a_scale():
+    record = make_record(40.5, gain=27.0)
+    assert all(record.bits[:-1])
+    assert phase_of(record) == pytest.approx(40.5, abs=TOLERANCE)
+
+
+#------------------------------------------------------------------------------
+# records that must be refused
+#------------------------------------------------------------------------------
+@pytest.mark.parametrize("cut", [1, 2])
+def test_truncated_record_is_refused(cut):
+    record = make_record(40.0)
+    short = dataclasses.replace(record, bits=record.bits[:-cut], words=record.words[:-cut],
+                                swaps=record.swaps[:-cut])
+    with pytest.raises(RecordError, match="declares 16 periods"):
+        estimate(short)
+
+
+def test_record_shifted_by_one_period_is_refused():
+    record = make_record(40.0, periods=18)
+    late = dataclasses.replace(record, periods=16, bits=record.bits[1:17], words=record.words[1:17],
+                               swaps=record.swaps[1:17])
+    with pytest.raises(RecordError, match="SWAP at 1"):
+        estimate(late)
+
+
+@pytest.mark.parametrize("phase", [5.0, 40.0])
+def test_bit_of_another_period_is_refused(phase):
+    record = make_record(phase, mismatch=16.0)
+    shifted = dataclasses.replace(record, bits=[0] + record.bits[:-1])
+    with pytest.raises(RecordError, match="different periods"):
+        estimate(shifted)
+
+
+def test_odd_count_is_refused():
+    record = make_record(40.0, periods=15)
+    with pytest.raises(RecordError, match="not a positive even number"):
+        estimate(record)
+
+
+def test_missing_record_is_refused(tmp_path):
+    with pytest.raises(RecordError, match="missing"):
+        read(tmp_path / "absent.rec")
+
+
+def test_garbled_record_is_refused():
+    with pytest.raises(RecordError, match="can't be read"):
+        read(CASES / "garbled.rec")
+
+
+@pytest.mark.parametrize("field, value", [("bits", 2), ("words", 64), ("words", -1)])
+def test_value_out_of_range_is_refused(field, value):
+    record = make_record(40.0)
+    column = list(getattr(record, field))
+    column[3] = value
+    with pytest.raises(RecordError):
+        estimate(dataclasses.replace(record, **{field: column}))
+
+
+def test_record_without_hold_words_is_refused():
+    text = format_record(make_record(40.0)).replace("hold", "# hold")
+    with pytest.raises(RecordError, match="HOLD"):
+        parse(text)
+
+
+#------------------------------------------------------------------------------
+# files
+#------------------------------------------------------------------------------
+def test_written_record_reads_back():
+    record = make_record(22.5, mismatch=16.0)
+    assert parse(format_record(record)) == record
+
+
+def test_record_file_at_forty_degrees():
+    assert estimate(read(CASES / "record_40deg.rec")).phase_deg == pytest.approx(40.0, abs=TOLERANCE)
+
+
+#------------------------------------------------------------------------------
+# range and mismatch (DR6, DR13)
+#------------------------------------------------------------------------------
+@pytest.mark.parametrize("mismatch", [21.3, -21.3])
+def test_forty_one_degrees_at_four_sigma(mismatch):
+    record = make_record(41.0, gain=40.0, mismatch=mismatch)
+    assert phase_of(record) == pytest.approx(41.0, abs=TOLERANCE)
+
+
+@pytest.mark.parametrize("mismatch, gain", [(16.0, 27.0), (-16.0, 35.0)])
+def test_bits_following_swap(mismatch, gain):
+    record = make_record(22.5, mismatch=mismatch, gain=gain)
+    assert len({bit ^ swap for bit, swap in zip(record.bits[4:], record.swaps[4:])}) == 1
+    assert phase_of(record) == pytest.approx(22.5, abs=TOLERANCE)
+
+
+def test_whole_count_advance_at_22_5_degrees():
+    record = make_record(22.5, mismatch=16.0, center=300.0)
+    assert phase_of(record) == pytest.approx(22.5, abs=TOLERANCE)
+
+
+@pytest.mark.xfail(strict=True, reason="listed miss: with exactly 300 counts a window each capture "
+                   "leaves the same fraction, swapping doubles it every pair, and the estimate "
+                   "reads 1.7 deg low at 5 deg over 16 periods")
+def test_whole_count_advance_at_5_degrees():
+    record = make_record(5.0, center=300.0)
+    assert phase_of(record) == pytest.approx(5.0, abs=TOLERANCE)
