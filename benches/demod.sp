@@ -43,19 +43,23 @@ COUTN   outn 0   30f
 XDUT    vdd 0 ref0 ref45 sel swap outp outn iad ibd rd_demod
 VSENSA  iad  ia  0
 VSENSB  ibd  ib  0
-XCCO    vdd 0 ia ib osca oscb rd_cco_pair
-XBUFA   osca 0 0 vlogic vlogic bufa sky130_fd_sc_hd__buf_2
-XBUFB   oscb 0 0 vlogic vlogic bufb sky130_fd_sc_hd__buf_2
+XCCO    vdd 0 ia ib osca0 osca1 osca2 oscb0 oscb1 oscb2 rd_cco_pair
+XLA0    osca0 0 0 vlogic vlogic osca0n sky130_fd_sc_hd__inv_1
+XLA1    osca1 0 0 vlogic vlogic osca1n sky130_fd_sc_hd__inv_1
+XLA2    osca2 0 0 vlogic vlogic osca2n sky130_fd_sc_hd__inv_1
+XLB0    oscb0 0 0 vlogic vlogic oscb0n sky130_fd_sc_hd__inv_1
+XLB1    oscb1 0 0 vlogic vlogic oscb1n sky130_fd_sc_hd__inv_1
+XLB2    oscb2 0 0 vlogic vlogic oscb2n sky130_fd_sc_hd__inv_1
 
 * The rings would otherwise start from their symmetric operating point.
-.ic v(xcco.n1a)=0 v(xcco.n1b)=0
+.ic v(xcco.n0a)=0 v(xcco.n0b)=0
 
 *------------------------------------------------------------------------------
 * analysis
 *------------------------------------------------------------------------------
 .control
 set num_threads=1
-tran 1n 52.55u
+tran 1n 52.55u 0 2n
 
 * Each case is integrated over one reference period that starts 0.6 us
 * after its SEL or SWAP change, so it holds exactly two commutations.

@@ -14,7 +14,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(bit) v(swap) v(strobe) v(word0) v(word1) v(word2) v(word3) v(word4) v(word5) v(phase) i(vdd)
-tran 50n 264u
+tran 50n 267u 0 2n
 
 * settled conversion, windows 5 to 20
 meas tran idd avg i(vdd) from=60.9375u to=260.9375u

@@ -3,14 +3,14 @@
 *------------------------------------------------------------------------------
 * The deck that includes this file drives node hold_src and sets etf_phase.
 
-* supplies, VDD ramped in 2 us so that the rings start as on a chip
-VDD    vdd    0  pwl(0 0 2u {vdd})
+* supplies
+VDD    vdd    0  {vdd}
 VDDH   vddh   0  {vheat}
 VSS    vss    0  0
 
 * 5 uA reference with 10 Mohm and 1 pF source impedance
-VBREF  bref   0  pwl(0 0 2u {vdd})
-IBIAS  bref   ibias  pwl(0 0 2u 5u)
+VBREF  bref   0  {vdd}
+IBIAS  bref   ibias  5u
 RBIAS  ibias  0  10meg
 CBIAS  ibias  0  1p
 
@@ -27,6 +27,12 @@ VRST   rst_src  0  pwl(0 0 3u 0 3.001u {vdd})
 RRST   rst_src  rst_n  1k
 RHOLD  hold_src hold   1k
 
+* ring start
+* The operating point of a ring is its metastable point, which a simulated
+* supply ramp can leave untouched (it did at the slow corner), so one stage
+* of each ring is held low for the operating point and released at t = 0.
+.ic v(xdut.xcco.n0a)=0 v(xdut.xcco.n0b)=0
+
 * ETF phase kept as a node for the record
 VPHASE phase  0  {etf_phase}
 
@@ -37,13 +43,13 @@ XETF   vddh heat inp inn  etf_bench  lag={etf_phase}
 XDUT   vdd vddh vss ibias inp inn clk_heat heat ref0 ref45 rst_n hold
 +      bit swap strobe word0 word1 word2 word3 word4 word5  ring_diffuse
 
-* output loads, one hd inverter each
-XLB   bit    vss vss vdd vdd nbit    sky130_fd_sc_hd__inv_1
-XLS   swap   vss vss vdd vdd nswap   sky130_fd_sc_hd__inv_1
-XLT   strobe vss vss vdd vdd nstrobe sky130_fd_sc_hd__inv_1
-XLW0  word0  vss vss vdd vdd nword0  sky130_fd_sc_hd__inv_1
-XLW1  word1  vss vss vdd vdd nword1  sky130_fd_sc_hd__inv_1
-XLW2  word2  vss vss vdd vdd nword2  sky130_fd_sc_hd__inv_1
-XLW3  word3  vss vss vdd vdd nword3  sky130_fd_sc_hd__inv_1
-XLW4  word4  vss vss vdd vdd nword4  sky130_fd_sc_hd__inv_1
-XLW5  word5  vss vss vdd vdd nword5  sky130_fd_sc_hd__inv_1
+* output loads, an input pin each
+CLB   bit    0  5f
+CLS   swap   0  5f
+CLT   strobe 0  5f
+CLW0  word0  0  5f
+CLW1  word1  0  5f
+CLW2  word2  0  5f
+CLW3  word3  0  5f
+CLW4  word4  0  5f
+CLW5  word5  0  5f

@@ -46,7 +46,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save i(vsg) v(osca0) v(oscb0) v(vdd) @m.xbias.xms.msky130_fd_pr__nfet_01v8[id]
-tran 10n 40u 0 5n
+tran 10n 40u 0 1n
 
 * start-up device after start
 let istart = @m.xbias.xms.msky130_fd_pr__nfet_01v8[id]

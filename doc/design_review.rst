@@ -60,7 +60,7 @@ is not built yet, the row says so, and the part is listed in signoff/pending.
      - Binary counters captured across clock domains read 0x1F for a step
        from 0x0F to 0x10.
      - high
-     - Gray counters on both edges of each oscillator, captured on REF45's
+     - Gray counters on both edges of every ring tap, captured on REF45's
        falling edge and used 1.56 us later.
      - rtl/rd_control.sv. The mid-transition case of the logic bench and the
        flow's slack rows wait for later work.
@@ -107,9 +107,11 @@ is not built yet, the row says so, and the part is listed in signoff/pending.
    * - DR12
      - A loop run with 32 MHz rings took about 16 minutes.
      - high
-     - Rings near 12 MHz with both edges counted, and the CPU time of the
-       loop deck measured.
-     - doc/failures.rst and README.rst give the measured CPU time.
+     - Rings at 4 MHz with both edges of all three taps counted, which keeps
+       the count rate of 12 MHz rings with two edges at a third of the ring
+       edges to simulate. The loop deck's CPU time is measured.
+     - doc/failures.rst (3.1 and 3.2) gives the measured CPU time, 35.9
+       minutes at typical, still over the 8-minute budget.
    * - DR13
      - Swapping breaks the first-order shaping of count quantisation, and
        with bits that follow SWAP a fit of scale and mismatch from the record

@@ -45,3 +45,43 @@ figure names the run that gave it.
    Icarus gave the right sequence. Bringing the falling-edge strobe flop out
    as an eleventh, unbridged output bit cured it. The cause was not found,
    and tests/test_control_cosim.py would catch a return of the fault.
+
+3. Oscillators
+--------------
+
+3.1 Loop deck far over its CPU budget
+   With rings at 12 MHz counting both edges of one tap, the loop deck did not
+   finish within its 45 minutes (signoff sim loop --corner typical
+   --at etf_phase=40). A 20 us cut of the same deck took 467 s, and with the
+   logic removed 10 us still took 117 s, while with the rings replaced by two
+   diodes 10 us took 0.7 s. The rings alone set the cost: each stage had three
+   sharply switching nodes, so about 1300 time points were accepted for each
+   microsecond. The rings now run at 4 MHz and the logic counts both edges of
+   all three taps of each ring, so the count rate (24 M counts/s at 2 uA) and
+   the count gain are unchanged. Each stage has one slow ramp and two
+   switching nodes, and the pair costs 0.45 s of CPU for each microsecond
+   with a 2 ns maximum step.
+
+3.2 Loop deck still over the plan's 8 minutes (DR12)
+   With the 4 MHz rings the loop deck took 35.9 minutes of CPU at the typical
+   corner (signoff sim loop --corner typical --at etf_phase=40, one thread).
+   The openloop deck took 33.3 minutes. A 10 us cut showed 9.3 s of CPU for
+   each microsecond, with about 1700 time points a microsecond and 0.8 ms a
+   Newton iteration for about 215 MOSFETs. The adc bridges on the six taps
+   added about twelve time points a tap edge while a clock-tree capacitor
+   loaded the crossing inverters, and the nine hd inverters that loaded the
+   outputs in the bench were evaluated at every iteration. The tree
+   capacitors were taken off the tap nets and the output loads became 5 fF
+   capacitors. The loop stays over 8 minutes, within its 45-minute limit.
+
+3.3 Oscillator mismatch five times the budget (open)
+   Eight mismatch seeds of the first ring design at the typical corner (plain
+   ngspice with the tt_mm library, not through signoff) gave an A to B
+   frequency difference of 8.0 % rms, about 72 counts a period at 3 sigma
+   against the 16 counts that the state range of -55 to +58 allows. The NMOS
+   input mirror dominates, because its devices are small to keep the input
+   time constant below 10 ns (DR7). Four times the mirror area halved the
+   spread but raised the input time constant to 9.5 ns through the PMOS
+   mirror. The present rings use 2/1 um mirror units and have not been run
+   with mismatch. A larger center current, a wider state range or degenerated
+   mirrors must be weighed before the offset row is built.

@@ -28,14 +28,19 @@ def settle_time(time, value, tolerance, final=None):
     return last
 
 
-def frequency_settle_time(time, value, level, tolerance, average=8):
-    """Settling of an oscillator's frequency, each period against the last ones' mean."""
+def frequency_settle_time(time, value, level, tolerance, average=8, span=4):
+    """Settling of an oscillator's frequency.
+
+    Each point is the mean period over span cycles, which keeps the time step's
+    quantisation of single edges out of the figure; the final value is the
+    mean over the last average cycles.
+    """
     edges = crossings(time, value, level)
-    if len(edges) < 2 * average + 1:
+    if len(edges) < 2 * max(average, span) + 1:
         raise ValueError(f"only {len(edges)} rising edges, too few to find a final frequency")
-    periods = [after - before for before, after in zip(edges, edges[1:])]
-    final = sum(periods[-average:]) / average
-    return settle_time(edges[1:], periods, tolerance, final), 1.0 / final
+    spans = [(edges[index + span] - edges[index]) / span for index in range(len(edges) - span)]
+    final = (edges[-1] - edges[-1 - average]) / average
+    return settle_time(edges[span:], spans, tolerance, final), 1.0 / final
 
 
 def window_means(time, value, span):

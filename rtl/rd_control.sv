@@ -6,7 +6,9 @@
 // Gray counter
 //------------------------------------------------------------------------------
 // The count register itself is Gray coded, so the bus that crosses to the
-// capture domain never changes more than one bit per oscillator edge.
+// capture domain never changes more than one bit per oscillator edge. It
+// shares the file of rd_control, which the d_cosim build takes as one source.
+/* verilator lint_off DECLFILENAME */
 module rd_gray_counter #(
   parameter int WIDTH   = 10,
   parameter bit FALLING = 1'b0
@@ -42,29 +44,34 @@ module rd_gray_counter #(
   endgenerate
 
 endmodule
+/* verilator lint_on DECLFILENAME */
 
 //------------------------------------------------------------------------------
 // Control
 //------------------------------------------------------------------------------
 module rd_control #(
+  parameter int TAPS        = 3,
   parameter int COUNT_WIDTH = 10,
   parameter int STATE_WIDTH = 12
 ) (
-  input  logic       clk_heat,
-  input  logic       ref45,
-  input  logic       osc_a,
-  input  logic       osc_b,
-  input  logic       rst_n,
-  input  logic       hold,
-  output logic       sel,
-  output logic       swap,
-  output logic       bit_out,
-  output logic [5:0] word,
-  output logic       strobe
+  input  logic            clk_heat,
+  input  logic            ref45,
+  input  logic [TAPS-1:0] osc_a,
+  input  logic [TAPS-1:0] osc_b,
+  input  logic            rst_n,
+  input  logic            hold,
+  output logic            sel,
+  output logic            swap,
+  output logic            bit_out,
+  output logic [5:0]      word,
+  output logic            strobe
 );
 
-  localparam int W = COUNT_WIDTH;
-  localparam int S = STATE_WIDTH;
+  localparam int W     = COUNT_WIDTH;
+  localparam int S     = STATE_WIDTH;
+  localparam int EDGES = 2 * TAPS;
+
+  typedef logic [EDGES-1:0][W-1:0] counts_t;
 
   function automatic logic [W-1:0] gray_to_binary(input logic [W-1:0] gray);
     gray_to_binary[W-1] = gray[W-1];
@@ -72,45 +79,52 @@ module rd_control #(
       gray_to_binary[i] = gray_to_binary[i+1] ^ gray[i];
   endfunction
 
-  //----------------------------------------------------------------------------
-  // Oscillator edge counters
-  //----------------------------------------------------------------------------
-  logic [W-1:0] gray_a_rise, gray_a_fall, gray_b_rise, gray_b_fall;
+  function automatic logic [W-1:0] edge_total(input counts_t gray);
+    edge_total = '0;
+    for (int i = 0; i < EDGES; i++)
+      edge_total = edge_total + gray_to_binary(gray[i]);
+  endfunction
 
-  rd_gray_counter #(.WIDTH(W), .FALLING(1'b0)) u_count_a_rise (.clk(osc_a), .rst_n, .gray(gray_a_rise));
-  rd_gray_counter #(.WIDTH(W), .FALLING(1'b1)) u_count_a_fall (.clk(osc_a), .rst_n, .gray(gray_a_fall));
-  rd_gray_counter #(.WIDTH(W), .FALLING(1'b0)) u_count_b_rise (.clk(osc_b), .rst_n, .gray(gray_b_rise));
-  rd_gray_counter #(.WIDTH(W), .FALLING(1'b1)) u_count_b_fall (.clk(osc_b), .rst_n, .gray(gray_b_fall));
+  //----------------------------------------------------------------------------
+  // Tap edge counters
+  //----------------------------------------------------------------------------
+  counts_t gray_a, gray_b;
+
+  for (genvar k = 0; k < TAPS; k++) begin : g_tap
+    rd_gray_counter #(.WIDTH(W), .FALLING(1'b0)) u_count_a_rise (.clk(osc_a[k]), .rst_n, .gray(gray_a[2*k]));
+    rd_gray_counter #(.WIDTH(W), .FALLING(1'b1)) u_count_a_fall (.clk(osc_a[k]), .rst_n, .gray(gray_a[2*k+1]));
+    rd_gray_counter #(.WIDTH(W), .FALLING(1'b0)) u_count_b_rise (.clk(osc_b[k]), .rst_n, .gray(gray_b[2*k]));
+    rd_gray_counter #(.WIDTH(W), .FALLING(1'b1)) u_count_b_fall (.clk(osc_b[k]), .rst_n, .gray(gray_b[2*k+1]));
+  end
 
   //----------------------------------------------------------------------------
   // Window boundary (REF45 falling)
   //----------------------------------------------------------------------------
   // Everything registered here is read in the CLK_HEAT domain 1.5625 us later,
-  // when it has long settled. The oscillator buses are Gray coded and asynchronous.
-  logic [W-1:0] capture_a_rise, capture_a_fall, capture_b_rise, capture_b_fall;
-  logic         started;        // baseline taken
-  logic         window_hold;    // mode of the window now running
-  logic         ended_valid;    // a whole window has ended
-  logic         ended_swap;
-  logic         ended_hold;
+  // when it has long settled. Each tap bus is Gray coded and is captured on
+  // its own, so a bus that is switching can be caught one edge early or late.
+  // The same capture closes one window and opens the next, so that edge is
+  // never lost, only moved between neighbouring windows.
+  counts_t capture_a, capture_b;
+  logic    started;        // baseline taken
+  logic    window_hold;    // mode of the window now running
+  logic    ended_valid;    // a whole window has ended
+  logic    ended_swap;
+  logic    ended_hold;
 
   always_ff @(negedge ref45 or negedge rst_n)
     if (!rst_n) begin
-      capture_a_rise <= '0;
-      capture_a_fall <= '0;
-      capture_b_rise <= '0;
-      capture_b_fall <= '0;
-      started        <= 1'b0;
-      swap           <= 1'b0;
-      window_hold    <= 1'b0;
-      ended_valid    <= 1'b0;
-      ended_swap     <= 1'b0;
-      ended_hold     <= 1'b0;
+      capture_a   <= '0;
+      capture_b   <= '0;
+      started     <= 1'b0;
+      swap        <= 1'b0;
+      window_hold <= 1'b0;
+      ended_valid <= 1'b0;
+      ended_swap  <= 1'b0;
+      ended_hold  <= 1'b0;
     end else begin
-      capture_a_rise <= gray_a_rise;
-      capture_a_fall <= gray_a_fall;
-      capture_b_rise <= gray_b_rise;
-      capture_b_fall <= gray_b_fall;
+      capture_a <= gray_a;
+      capture_b <= gray_b;
 
       // record of the window that ends here
       ended_valid <= started;
@@ -139,10 +153,11 @@ module rd_control #(
   logic                decision;
   logic                strobe_set, strobe_clear;
 
-  // Totals wrap modulo 2^W, and one window holds fewer than 2^W edges of
-  // each oscillator, so the differences below are exact.
-  assign total_a = gray_to_binary(capture_a_rise) + gray_to_binary(capture_a_fall);
-  assign total_b = gray_to_binary(capture_b_rise) + gray_to_binary(capture_b_fall);
+  // Totals wrap modulo 2^W. One window holds fewer than 2^W edges of a ring
+  // over all its counters (about 600 at the fast corner), so the differences
+  // below are exact.
+  assign total_a = edge_total(capture_a);
+  assign total_b = edge_total(capture_b);
   assign count_a = total_a - last_a;
   assign count_b = total_b - last_b;
 

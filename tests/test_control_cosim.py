@@ -14,7 +14,7 @@ ROOT = Path(__file__).resolve().parents[1]
 DECK = ROOT / "tests" / "cases" / "control_cosim.sp"
 IO_CELL = ROOT / "spice" / "rd_control_io.spice"
 PERIOD = 12.5e-6
-GAIN = 25          # 2 x (12 - 11) MHz x 12.5 us
+GAIN = 25          # 6 x (4.0 - 3.6667) MHz x 12.5 us
 OUTPUTS = ["sel", "swap", "bit", "word0", "word1", "word2", "word3",
            "word4", "word5", "strobe"]
 
@@ -162,8 +162,8 @@ def sampled(run):
                        "sel": logic_at(wave, "sel", when, vdd)})
 
     hold_at_falls = [logic_at(wave, "hold", fall - 1e-9, vdd) for fall in ref45_falls]
-    edges_a = pulse_edges(text, "VOSA", stop)
-    edges_b = pulse_edges(text, "VOSB", stop)
+    edges_a = np.concatenate([pulse_edges(text, f"VOSA{k}", stop) for k in range(3)])
+    edges_b = np.concatenate([pulse_edges(text, f"VOSB{k}", stop) for k in range(3)])
     periods = expected_periods(ref45_falls, hold_at_falls, edges_a, edges_b)
 
     # only windows whose registering CLK_HEAT rise lies in the run

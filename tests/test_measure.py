@@ -54,7 +54,7 @@ def test_frequency_step_settles_after_the_step():
     time, value = square(lambda moment: 10e6 if moment < 5e-6 else 12e6, 12e-6)
     settle, frequency = frequency_settle_time(time, value, 0.5, 0.01)
     assert frequency == pytest.approx(12e6, rel=0.01)
-    assert 5e-6 <= settle <= 5.2e-6
+    assert 5e-6 <= settle <= 5e-6 + 5 / 12e6
 
 
 def test_too_few_edges_are_refused():
@@ -75,3 +75,16 @@ def test_window_means_remove_ripple():
 def test_window_means_need_two_windows():
     with pytest.raises(ValueError, match="shorter"):
         window_means([0.0, 1e-7], [1.0, 1.0], 1e-6)
+
+
+
+def test_single_edge_jitter_averages_out():
+    # every other edge 1.5 % of a period late, as a coarse time step leaves it
+    edges = [index * 250e-9 + (3.75e-9 if index % 2 else 0.0) for index in range(80)]
+    time, value = [], []
+    for edge in edges:
+        time += [edge - 1e-12, edge + 1e-12, edge + 125e-9 - 1e-12, edge + 125e-9 + 1e-12]
+        value += [0.0, 1.0, 1.0, 0.0]
+    settle, frequency = frequency_settle_time(time, value, 0.5, 0.01)
+    assert frequency == pytest.approx(4e6, rel=0.005)
+    assert settle == pytest.approx(edges[4], abs=1e-9)

@@ -17,22 +17,33 @@ rd_control through d_cosim: hold words, swap and integrator at the pins
 VDD   vdd  0  {vdd}
 VCLK  clk_src    0  PULSE(0 {vdd} 1.862u 1n 1n 6.249u 12.5u)
 VREF  ref45_src  0  PULSE({vdd} 0 0.2995u 1n 1n 6.249u 12.5u)
-VOSA  osca_src   0  PULSE(0 {vdd} 7n 1n 1n 40.667n 83.333n)
-VOSB  oscb_src   0  PULSE(0 {vdd} 19n 1n 1n 44.455n 90.909n)
 VRST  rst_src    0  PWL(0 0 100n 0 101n {vdd})
 VHLD  hold_src   0  PWL(0 {vdd} 32u {vdd} 32.001u 0)
 
-RCLK  clk_src    clk_heat  1k
-RREF  ref45_src  ref45     1k
-ROSA  osca_src   osca      1k
-ROSB  oscb_src   oscb      1k
-RRST  rst_src    rst_n     1k
-RHLD  hold_src   hold      1k
+* three-stage rings, tap k lagging tap 0 by 2k/3 of a cycle, six edges a cycle
+* evenly spaced and at least 13 ns away from every REF45 fall
+VOSA0  osca0_src  0  PULSE(0 {vdd} 28n      1n 1n 124n      250n)
+VOSA1  osca1_src  0  PULSE(0 {vdd} 194.667n 1n 1n 124n      250n)
+VOSA2  osca2_src  0  PULSE(0 {vdd} 111.333n 1n 1n 124n      250n)
+VOSB0  oscb0_src  0  PULSE(0 {vdd} 40n      1n 1n 135.364n  272.727n)
+VOSB1  oscb1_src  0  PULSE(0 {vdd} 221.818n 1n 1n 135.364n  272.727n)
+VOSB2  oscb2_src  0  PULSE(0 {vdd} 130.909n 1n 1n 135.364n  272.727n)
+
+RCLK   clk_src    clk_heat  1k
+RREF   ref45_src  ref45     1k
+RRST   rst_src    rst_n     1k
+RHLD   hold_src   hold      1k
+ROSA0  osca0_src  osca0     1k
+ROSA1  osca1_src  osca1     1k
+ROSA2  osca2_src  osca2     1k
+ROSB0  oscb0_src  oscb0     1k
+ROSB1  oscb1_src  oscb1     1k
+ROSB2  oscb2_src  oscb2     1k
 
 *------------------------------------------------------------------------------
 * logic under test
 *------------------------------------------------------------------------------
-XCTL vdd 0 clk_heat ref45 osca oscb rst_n hold
+XCTL vdd 0 clk_heat ref45 osca0 osca1 osca2 oscb0 oscb1 oscb2 rst_n hold
 +    sel swap bit word0 word1 word2 word3 word4 word5 strobe  rd_control_io
 
 * estimated gate loads of the next stage
