@@ -85,3 +85,23 @@ figure names the run that gave it.
    mirror. The present rings use 2/1 um mirror units and have not been run
    with mismatch. A larger center current, a wider state range or degenerated
    mirrors must be weighed before the offset row is built.
+
+4. Demodulator
+--------------
+
+4.1 Switches that did not conduct at the slow corner
+   At the slow corner (ss, 1.62 V, -40 C) the openloop bench read 0 counts a
+   period and the loop record held no REF45 window (signoff sim openloop
+   --corner slow). The standard nfet switches had their sources at the
+   oscillator input, 0.66 V, and with the body effect a 1.62 V gate left
+   them barely on. The transconductor's outputs rose to 1.47 V, the pair and
+   tail lost their headroom, and no signal reached the rings, which ran in
+   step. The switches are now nfet_01v8_lvt of the same size. A 14 us cut of
+   the slow loop deck then showed OUTP at 0.717 V against 0.681 V at IA.
+
+4.2 Rings that did not start after a supply ramp
+   With VDD ramped in 2 us the rings of the readout deck stayed at their
+   metastable point at the slow corner, so every window counted 0. The
+   readout decks now start from the operating point with one stage of each
+   ring held low by .ic, as the demodulator bench does. The start-up row
+   keeps its 10 us supply ramp, where both rings started at every corner.

@@ -59,10 +59,13 @@ XM47  GBD   GBX   VDD   VDD  sky130_fd_pr__pfet_01v8 w=0.84 l=1    ad=0.244 as=0
 XM48  GBD   GBX   VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=1    ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * commutating switches
-XM49  OUTP  GA    IA    VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ minimum area for small injection
-XM50  OUTN  GA    IB    VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XM51  OUTP  GB    IB    VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XM52  OUTN  GB    IA    VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* Low-Vt devices, because the sources sit at the oscillator input near 0.68 V
+* and a standard nfet with its body effect barely conducts from a 1.62 V gate
+* at the slow corner, cold.
+XM49  OUTP  GA    IA    VSS  sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ minimum area for small injection
+XM50  OUTN  GA    IB    VSS  sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XM51  OUTP  GB    IB    VSS  sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XM52  OUTN  GB    IA    VSS  sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * estimated wiring, removed once drawn
 CW1   SELN  VSS   1f
