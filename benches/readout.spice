@@ -28,9 +28,9 @@ RRST   rst_src  rst_n  1k
 RHOLD  hold_src hold   1k
 
 * ring start
-* The operating point of a ring is its metastable point, which a simulated
-* supply ramp can leave untouched (it did at the slow corner), so one stage
-* of each ring is held low for the operating point and released at t = 0.
+* The operating point of a ring is its metastable point, so one stage of each
+* ring is held low for the operating point and released at t = 0. Start-up
+* from a supply ramp is the start-up bench's.
 .ic v(xdut.xcco.n0a)=0 v(xdut.xcco.n0b)=0
 
 * ETF phase kept as a node for the record

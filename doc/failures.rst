@@ -99,9 +99,10 @@ figure names the run that gave it.
    step. The switches are now nfet_01v8_lvt of the same size. A 14 us cut of
    the slow loop deck then showed OUTP at 0.717 V against 0.681 V at IA.
 
-4.2 Rings that did not start after a supply ramp
-   With VDD ramped in 2 us the rings of the readout deck stayed at their
-   metastable point at the slow corner, so every window counted 0. The
-   readout decks now start from the operating point with one stage of each
-   ring held low by .ic, as the demodulator bench does. The start-up row
+4.2 Ring start in the readout decks
+   The slow corner's 0 counts were first taken for rings that had not
+   started after the 2 us supply ramp of the readout decks. A 5 us cut showed
+   the rings running at 2.2 MHz, and the cause was 4.1. The readout decks now
+   start from the operating point with one stage of each ring held low by
+   .ic, so that the start does not hang on numerical noise. The start-up row
    keeps its 10 us supply ramp, where both rings started at every corner.
