@@ -103,7 +103,9 @@ is not built yet, the row says so, and the part is listed in signoff/pending.
        near the 16-count limit.
      - high
      - Gm near 234 uS, I0 of 2 uA, a gain of about 27 counts at typical.
-     - openloop bench at every corner.
+     - openloop bench at every corner: 26.4 counts at typical and 29.8 at
+       fast, but 15.8 at slow, where the heater's power falls to about 0.70
+       of typical. The row is pending (doc/failures.rst, 5.1).
    * - DR12
      - A loop run with 32 MHz rings took about 16 minutes.
      - high

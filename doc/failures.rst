@@ -72,7 +72,12 @@ figure names the run that gave it.
    loaded the crossing inverters, and the nine hd inverters that loaded the
    outputs in the bench were evaluated at every iteration. The tree
    capacitors were taken off the tap nets and the output loads became 5 fF
-   capacitors. The loop stays over 8 minutes, within its 45-minute limit.
+   capacitors. In the whole run of the configuration afterwards (one thread a
+   deck, eight decks at once on eight cores) the loop deck took 30 to 31
+   minutes at typical, 21 at slow and 35 to 37 at fast, and the openloop deck
+   20 to 31 minutes. The loop stays over 8 minutes, within its 45-minute
+   limit, and the configuration doubles every time-out for the fast corner's
+   sake.
 
 3.3 Oscillator mismatch five times the budget (open)
    Eight mismatch seeds of the first ring design at the typical corner (plain
@@ -106,3 +111,19 @@ figure names the run that gave it.
    start from the operating point with one stage of each ring held low by
    .ic, so that the start does not hang on numerical noise. The start-up row
    keeps its 10 us supply ramp, where both rings started at every corner.
+
+5. Loop gain
+------------
+
+5.1 Open-loop gain short at the slow corner (open, first attempt)
+   The openloop bench read 15.81 counts a period at the slow corner against
+   the specification's 16, with 26.4 at typical and 29.8 at fast (signoff run
+   of the whole configuration in a clean clone). The bench ETF scales its EMF with heater
+   power, and at 1.62 V with the high poly corner the heater gives about
+   0.70 of the typical 3.03 mW (estimated from the supply and the kit's
+   55.6 against 48.2 ohm/sq), so the thermopile gives about 1.4 mV. Gm at
+   -40 C (266 uS in the noise bench) and Kcco at the slow corner
+   (1.56 MHz/uA against 1.96 in the cco bench) left the rest. The plan's count-gain budget (DR11) did not include the
+   heater supply. The fix to try is about 25 % more count gain at every
+   corner, from smaller ring capacitors or more pair current, while the fast
+   corner stays within the 40 counts that the state range allows.
