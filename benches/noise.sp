@@ -27,14 +27,23 @@ RSN    cm     inn    10k    noisy=0
 XBIAS  vddb   0  ibias  vbp  vbpc  vbn  vbnc                    rd_bias
 XGM    vddg   0  inp  inn  vbp  vbpc  vbn  vbnc  outp  outn     rd_gm
 
-* stand-in for rd_demod and rd_cco_pair input
-* One diode per side near 0.6 V at 2 uA, with the switch and wiring capacitance.
+* next stage, switches held with REF0 high, SEL and SWAP low
+* The sense sources sit ahead of the switches, so OUTP reaches ring A's input
+* and OUTN ring B's.
 VSP    outp   loadp  0
 VSN    outn   loadn  0
-XLP    loadp  loadp  0  0  sky130_fd_pr__nfet_01v8  w=4  l=1  ad=1.16  as=1.16  pd=8.58  ps=8.58
-XLN    loadn  loadn  0  0  sky130_fd_pr__nfet_01v8  w=4  l=1  ad=1.16  as=1.16  pd=8.58  ps=8.58
-CLP    loadp  0  50f
-CLN    loadn  0  50f
+RREF0  vdd    ref0   1k
+RREF45 0      ref45  1k
+RSEL   0      sel    1k
+RSWAP  0      swap   1k
+XDEMOD vdd    0  ref0  ref45  sel  swap  loadp  loadn  ia  ib        rd_demod
+XCCO   vdd    0  ia  ib  osca0 osca1 osca2 oscb0 oscb1 oscb2       rd_cco_pair
+XLA0   osca0  0  0  vdd  vdd  osca0n  sky130_fd_sc_hd__inv_1
+XLA1   osca1  0  0  vdd  vdd  osca1n  sky130_fd_sc_hd__inv_1
+XLA2   osca2  0  0  vdd  vdd  osca2n  sky130_fd_sc_hd__inv_1
+XLB0   oscb0  0  0  vdd  vdd  oscb0n  sky130_fd_sc_hd__inv_1
+XLB1   oscb1  0  0  vdd  vdd  oscb1n  sky130_fd_sc_hd__inv_1
+XLB2   oscb2  0  0  vdd  vdd  oscb2n  sky130_fd_sc_hd__inv_1
 
 * differential output current, 1 V per uA
 HP     idp    0      VSP  1meg
