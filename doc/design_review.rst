@@ -49,8 +49,8 @@ is not built yet, the row says so, and the part is listed in signoff/pending.
      - high
      - pfet_01v8_lvt pair with its well on VDD.
      - noise bench prints pair_vsd_v, tail_vsd_v and sink_vsd_v. Its row
-       runs at the slow corner, 125 C, alone; typical and fast at 125 C were
-       run once by hand (0.25 and 0.23 V of pair VSD). The crossing runs wait
+       runs at the slow corner, 125 C, alone; signoff sim runs at typical and
+       fast, 125 C, gave 0.25 and 0.23 V of pair VSD. The crossing runs wait
        for the corner closure.
    * - DR4
      - The noise bench would have measured the thermopile's 2 x 10 kohm.
