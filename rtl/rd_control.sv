@@ -147,6 +147,10 @@ module rd_control #(
   logic [W-1:0]        last_a, last_b;
   logic [W-1:0]        count_a, count_b;
   logic signed [S-1:0] difference;
+  logic signed [S-1:0] corrected;
+  logic signed [S-1:0] mismatch;
+  logic signed [S-1:0] pair_first;
+  logic                pair_open;
   logic signed [S-1:0] step;
   logic signed [S-1:0] state;
   logic signed [S-1:0] state_next;
@@ -162,7 +166,8 @@ module rd_control #(
   assign count_b = total_b - last_b;
 
   assign difference = $signed({{(S-W){1'b0}}, count_a}) - $signed({{(S-W){1'b0}}, count_b});
-  assign step       = ended_swap ? -difference : difference;
+  assign corrected  = difference - mismatch;
+  assign step       = ended_swap ? -corrected : corrected;
   assign state_next = ended_hold ? step : state + step;
   assign decision   = !ended_hold && (state_next > 0);
 
@@ -170,6 +175,9 @@ module rd_control #(
     if (!rst_n) begin
       last_a     <= '0;
       last_b     <= '0;
+      mismatch   <= '0;
+      pair_first <= '0;
+      pair_open  <= 1'b0;
       state      <= '0;
       sel        <= 1'b0;
       bit_out    <= 1'b0;
@@ -180,6 +188,14 @@ module rd_control #(
       last_b <= total_b;
 
       if (ended_valid) begin
+        // The signal changes sign with SWAP and the ring mismatch does not,
+        // so the mean raw difference of a HOLD swap pair is the mismatch. It
+        // is taken at full width and subtracted from the windows after it.
+        pair_open  <= ended_hold && !ended_swap;
+        pair_first <= difference;
+        if (ended_hold && ended_swap && pair_open)
+          mismatch <= (pair_first + difference) >>> 1;
+
         state      <= ended_hold ? '0 : state_next;
         sel        <= decision && !window_hold;
         bit_out    <= decision;

@@ -15,11 +15,17 @@ from ring_diffuse.estimator import Record
 
 
 def make_record(phase, gain=27.0, center=300.37, mismatch=0.0, periods=16,
-                hold_windows=4, hold_words=2, start=(0.23, 0.71)):
-    """Record at ETF phase (deg); gain is the REF0 count gain at 40 deg."""
+                hold_windows=4, hold_words=2, start=(0.23, 0.71), removal=True):
+    """Record at ETF phase (deg); gain is the REF0 count gain at 40 deg.
+
+    With removal, the ring mismatch is taken from each HOLD swap pair's raw
+    differences and subtracted from the windows after it, as rd_control does.
+    """
     scale = gain / etf.d0(40.0)
     phase_a, phase_b = start
     captured_a, captured_b = math.floor(phase_a), math.floor(phase_b)
+    removed = 0
+    raw = []
 
     def window(reference, swap):
         nonlocal phase_a, phase_b, captured_a, captured_b
@@ -28,13 +34,17 @@ def make_record(phase, gain=27.0, center=300.37, mismatch=0.0, periods=16,
         phase_a += center + 0.5 * mismatch + 0.5 * sign * signal
         phase_b += center - 0.5 * mismatch - 0.5 * sign * signal
         count_a, count_b = math.floor(phase_a), math.floor(phase_b)
-        step = (count_a - captured_a) - (count_b - captured_b)
+        difference = (count_a - captured_a) - (count_b - captured_b)
         captured_a, captured_b = count_a, count_b
+        raw.append(difference)
+        step = difference - removed
         return step if swap == 0 else -step
 
     hold = []
     for index in range(hold_windows):
         hold.append(window(0, index % 2) % 64)
+        if removal and index % 2:
+            removed = (raw[-2] + raw[-1]) >> 1
     hold = hold[-hold_words:]
 
     state, reference = 0, 0

@@ -11,10 +11,14 @@ import numpy as np
 import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
-DECK = ROOT / "tests" / "cases" / "control_cosim.sp"
+CASES = ROOT / "tests" / "cases"
 IO_CELL = ROOT / "spice" / "rd_control_io.spice"
 PERIOD = 12.5e-6
-GAIN = 25          # 6 x (4.0 - 3.6667) MHz x 12.5 us
+# ring count difference a window of each case deck
+MISMATCH = {
+    "control_cosim.sp":      25,     # 300 - 275.5 counts, to one count
+    "control_mismatch70.sp": 70,     # 300 - 230.5 counts, to one count
+}
 OUTPUTS = ["sel", "swap", "bit", "word0", "word1", "word2", "word3",
            "word4", "word5", "strobe"]
 
@@ -73,13 +77,22 @@ def expected_periods(ref45_falls, hold_at_falls, edges_a, edges_b):
     state = 0
     swap = 0
     window_hold = None
+    mismatch, pair_first, pair_open = 0, 0, False
     for k in range(1, len(ref45_falls)):
         start, end = ref45_falls[k - 1], ref45_falls[k]
         if k == 1:
             swap, window_hold = 0, hold_at_falls[0]
         count_a = np.count_nonzero((edges_a >= start) & (edges_a < end))
         count_b = np.count_nonzero((edges_b >= start) & (edges_b < end))
-        step = (count_a - count_b) * (1 if swap == 0 else -1)
+        difference = int(count_a - count_b)
+        step = (difference - mismatch) * (1 if swap == 0 else -1)
+
+        # mismatch of a HOLD swap pair, used from the next window on
+        if window_hold and swap == 1 and pair_open:
+            mismatch = (pair_first + difference) >> 1
+        pair_open = bool(window_hold and swap == 0)
+        pair_first = difference
+
         state_next = step if window_hold else state + step
         decision = int(not window_hold and state_next > 0)
         next_hold = hold_at_falls[k]
@@ -109,8 +122,8 @@ def check_record(record, periods):
 #------------------------------------------------------------------------------
 # simulation
 #------------------------------------------------------------------------------
-@pytest.fixture(scope="module")
-def run(tmp_path_factory):
+@pytest.fixture(scope="module", params=sorted(MISMATCH))
+def run(request, tmp_path_factory):
     subprocess.run(["make", "rtl"], cwd=ROOT, check=True,
                    stdout=subprocess.PIPE, stderr=subprocess.STDOUT)
     folder = tmp_path_factory.mktemp("control_cosim")
@@ -118,7 +131,7 @@ def run(tmp_path_factory):
 
     cell = IO_CELL.read_text().replace("$ROOT", str(ROOT))
     (folder / "rd_control_io.spice").write_text(cell)
-    text = DECK.read_text()
+    text = (CASES / request.param).read_text()
     deck = (text.replace("$ROOT/spice/rd_control_io.spice", "rd_control_io.spice")
                 .replace("$ROOT", str(ROOT)).replace("$PDK_ROOT", pdk))
     (folder / "deck.sp").write_text(deck)
@@ -139,7 +152,7 @@ def run(tmp_path_factory):
     stop = wave["time"][-1]
     print(f"\nngspice CPU time of the deck: {cpu:.1f} s for {stop * 1e6:.1f} us")
     return {"wave": wave, "text": text, "vdd": deck_vdd(text), "stop": stop,
-            "cpu": cpu}
+            "cpu": cpu, "mismatch": MISMATCH[request.param]}
 
 
 @pytest.fixture(scope="module")
@@ -171,7 +184,8 @@ def sampled(run):
                   if any(rise > ref45_falls[k + 1] for rise in clk_rises)]
     periods = [periods[k] for k in registered]
     return {"record": record, "periods": periods, "clk_rises": clk_rises,
-            "ref45_falls": ref45_falls, "strobe_rises": strobe_rises}
+            "ref45_falls": ref45_falls, "strobe_rises": strobe_rises,
+            "mismatch": run["mismatch"]}
 
 
 #------------------------------------------------------------------------------
@@ -181,17 +195,18 @@ def test_record_matches_counts(sampled):
     check_record(sampled["record"], sampled["periods"])
 
 
-def test_hold_words_are_gain(sampled):
+def test_hold_words_lose_the_mismatch(sampled):
+    # The rings run at fixed frequencies, so their whole difference is
+    # mismatch. The first HOLD swap pair shows it with the swap sign, and
+    # every later word carries only what is left after its removal.
     holds = [(got, want) for got, want in zip(sampled["record"], sampled["periods"])
              if want["window_hold"]]
-    assert len(holds) >= 2
-    signs = set()
-    for got, want in holds:
+    assert len(holds) >= 3
+    for index, (got, want) in enumerate(holds):
         sign = 1 if want["window_swap"] == 0 else -1
-        signs.add(sign)
-        assert abs(signed6(got["word"]) - sign * GAIN) <= 1, got
+        expected = sign * sampled["mismatch"] if index < 2 else 0
+        assert abs((got["word"] - expected + 32) % 64 - 32) <= 1, (index, got)
         assert got["bit"] == 0 and got["sel"] == 0
-    assert signs == {1, -1}
 
 
 def test_swap_alternates_and_restarts(sampled):
@@ -217,7 +232,12 @@ def test_state_accumulates(sampled):
         state += want["step"]
         assert abs((got["word"] - state + 32) % 64 - 32) <= 1
         assert got["bit"] == int(state > 0)
-    assert any(want["step"] != want["state"] for _, want in conversion)
+
+    # Without the removal the state would swing by the whole mismatch. What
+    # is left grows by at most one count a swap pair, where capture
+    # quantisation runs in step with SWAP.
+    bound = len(conversion) // 2 + 1
+    assert all(abs(signed6(got["word"])) <= bound for got, _ in conversion)
 
 
 def test_broken_records_fail(sampled):

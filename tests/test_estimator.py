@@ -33,7 +33,9 @@ def test_known_phase_both_orders(phase, mismatch):
 
 @pytest.mark.parametrize("phase", [5.0, 40.0])
 def test_factor_of_two_in_scale_is_seen(phase):
-    low, high = make_record(phase, mismatch=16.0, gain=19.0), make_record(phase, mismatch=16.0, gain=38.0)
+    # HOLD words with the whole mismatch in them, as before the logic's removal
+    low = make_record(phase, mismatch=16.0, gain=19.0, removal=False)
+    high = make_record(phase, mismatch=16.0, gain=38.0, removal=False)
     assert phase_of(low) == pytest.approx(phase, abs=TOLERANCE)
     assert phase_of(high) == pytest.approx(phase, abs=TOLERANCE)
     halved = dataclasses.replace(high, hold=[word // 2 for word in high.hold])
@@ -167,3 +169,49 @@ def test_whole_count_advance_at_22_5_degrees():
 def test_whole_count_advance_at_5_degrees():
     record = make_record(5.0, center=300.0)
     assert phase_of(record) == pytest.approx(5.0, abs=TOLERANCE)
+
+
+#------------------------------------------------------------------------------
+# HOLD words outside a fixed unwrap window (DR14)
+#------------------------------------------------------------------------------
+# Without the logic's mismatch removal (too few HOLD windows for a pair),
+# HOLD words carry the whole mismatch and leave any fixed 64-value window.
+def test_negative_hold_word_at_5_degrees():
+    record = make_record(5.0, gain=20.0, mismatch=16.0, removal=False)
+    assert record.hold[1] >= 32, record.hold       # SWAP 1 word wraps below zero
+    assert phase_of(record) == pytest.approx(5.0, abs=TOLERANCE)
+
+
+def test_word_63_at_40_degrees_with_fast_gain():
+    record = make_record(40.0, gain=45.0, mismatch=17.0, removal=False)
+    assert record.hold[0] == 63, record.hold
+    assert phase_of(record) == pytest.approx(40.0, abs=TOLERANCE)
+
+
+def test_removal_keeps_hold_words_near_the_gain():
+    record = make_record(5.0, gain=20.0, mismatch=16.0)
+    assert all(0 <= word <= 8 for word in record.hold), record.hold
+
+
+#------------------------------------------------------------------------------
+# capture quantisation over the window count's fraction (DR17)
+#------------------------------------------------------------------------------
+# Each gain is held to the phase error row it stands for: 16 counts, the
+# specification's least open-loop gain, to the corner row of 4 deg, and 33
+# counts, the typical design gain, to the typical row of 2 deg.
+SWEEP_PHASES = [5.0, 10.0, 15.0, 20.0, 22.5, 25.0, 30.0, 35.0, 40.0]
+FRACTIONS = [step / 20 for step in range(20)]
+
+
+@pytest.mark.parametrize("gain, limit", [(16.0, 4.0), (33.0, 2.0)])
+def test_fraction_sweep(gain, limit):
+    errors = []
+    for phase in SWEEP_PHASES:
+        for fraction in FRACTIONS:
+            for mismatch in (0.0, 16.0):
+                record = make_record(phase, gain=gain, center=300.0 + fraction, mismatch=mismatch)
+                errors.append(phase_of(record) - phase)
+    worst = max(errors, key=abs)
+    rms = (sum(error * error for error in errors) / len(errors)) ** 0.5
+    print(f"\ngain {gain:.0f}: worst {worst:+.2f} deg, rms {rms:.2f} deg over {len(errors)} records")
+    assert abs(worst) <= limit

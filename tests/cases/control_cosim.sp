@@ -21,13 +21,15 @@ VRST  rst_src    0  PWL(0 0 100n 0 101n {vdd})
 VHLD  hold_src   0  PWL(0 {vdd} 32u {vdd} 32.001u 0)
 
 * three-stage rings, tap k lagging tap 0 by 2k/3 of a cycle, six edges a cycle
-* evenly spaced and at least 13 ns away from every REF45 fall
+* evenly spaced and at least 11 ns away from every REF45 fall
+* Ring B gives 275.5 counts a window against ring A's 300, so the raw
+* difference alternates between 25 and 24 and the state keeps a residue.
 VOSA0  osca0_src  0  PULSE(0 {vdd} 28n      1n 1n 124n      250n)
 VOSA1  osca1_src  0  PULSE(0 {vdd} 194.667n 1n 1n 124n      250n)
 VOSA2  osca2_src  0  PULSE(0 {vdd} 111.333n 1n 1n 124n      250n)
-VOSB0  oscb0_src  0  PULSE(0 {vdd} 40n      1n 1n 135.364n  272.727n)
-VOSB1  oscb1_src  0  PULSE(0 {vdd} 221.818n 1n 1n 135.364n  272.727n)
-VOSB2  oscb2_src  0  PULSE(0 {vdd} 130.909n 1n 1n 135.364n  272.727n)
+VOSB0  oscb0_src  0  PULSE(0 {vdd} 83.98n   1n 1n 135.116n  272.232n)
+VOSB1  oscb1_src  0  PULSE(0 {vdd} 265.47n  1n 1n 135.116n  272.232n)
+VOSB2  oscb2_src  0  PULSE(0 {vdd} 174.73n  1n 1n 135.116n  272.232n)
 
 RCLK   clk_src    clk_heat  1k
 RREF   ref45_src  ref45     1k
