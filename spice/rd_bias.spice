@@ -18,7 +18,7 @@ XMP1   P1     VBP   VDD    VDD  sky130_fd_pr__pfet_01v8      w=10    l=1    ad=2
 * NMOS cascode gate, 1.4 uA
 XMP2   P2     VBP   VDD    VDD  sky130_fd_pr__pfet_01v8      w=2.5   l=1    ad=0.725 as=0.725 pd=5.58   ps=5.58
 XMP2C  VBNC   VBPC  P2     VDD  sky130_fd_pr__pfet_01v8_lvt  w=2.5   l=0.5  ad=0.725 as=0.725 pd=5.58   ps=5.58
-XMN2   VBNC   VBNC  VSS    VSS  sky130_fd_pr__nfet_01v8      w=0.6   l=6    ad=0.174 as=0.174 pd=1.78   ps=1.78     $ sink VDS near 0.25 V
+XMN2   VBNC   VBNC  VSS    VSS  sky130_fd_pr__nfet_01v8      w=0.6   l=8    ad=0.174 as=0.174 pd=1.78   ps=1.78     $ sink VDS near 0.25 V
 
 * PMOS cascode gate, 2 uA
 XMN3C  VBPC   VBNC  N3     VSS  sky130_fd_pr__nfet_01v8      w=2.86  l=1    ad=0.829 as=0.829 pd=6.3    ps=6.3
