@@ -6,11 +6,12 @@ BUILD     := $(ROOT)/build
 RTL_BUILD := $(BUILD)/rtl
 RTL_SRC   := $(ROOT)/rtl/rd_control_ng.v $(ROOT)/rtl/rd_control.sv
 CONFIG    := signoff/ring_diffuse.toml
+CONFIGS   := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PYTHON    ?= python3
 
-.PHONY: all rtl test pytest signoff demo lock clean
+.PHONY: all rtl layout snapshot test pytest signoff demo lock clean
 
-all: rtl
+all: rtl layout
 
 #------------------------------------------------------------------------------
 # control logic for d_cosim
@@ -28,22 +29,42 @@ $(RTL_BUILD)/rd_control_ng.so: $(RTL_SRC)
 	test -f $@ || (cat $(RTL_BUILD)/vlnggen.log; false)
 
 #------------------------------------------------------------------------------
+# drawn cells
+#------------------------------------------------------------------------------
+layout: build/layout/rd_cco_pair.gds build/layout/rd_gm.gds
+
+build/layout/%.gds: layout/%.py layout/devices.py
+	$(PYTHON) layout/$*.py $@
+
+# The pictures are committed, so they are remade only when asked for.
+snapshot: build/layout/rd_cco_pair.gds build/layout/rd_gm.gds
+	klayout -zz -rd gds=build/layout/rd_cco_pair.gds -rd png=doc/rd_cco_pair_layout.png -r layout/snapshot.py
+	klayout -zz -rd gds=build/layout/rd_gm.gds -rd png=doc/rd_gm_layout.png -r layout/snapshot.py
+
+#------------------------------------------------------------------------------
 # checks
 #------------------------------------------------------------------------------
-test: pytest signoff
+test: layout pytest signoff
 
 pytest: rtl
 	$(PYTHON) -m pytest -q tests
 
-signoff: rtl
-	signoff run $(CONFIG)
-	@echo "signoff/pending:"
-	@cat signoff/pending
+# Every configuration runs even when one before it fails, and the make fails
+# if any of them did.
+signoff: rtl layout
+	@status=0; \
+	for config in $(CONFIGS); do \
+	    echo "signoff run $$config"; \
+	    signoff run $$config || status=1; \
+	done; \
+	echo "signoff/pending:"; \
+	cat signoff/pending; \
+	exit $$status
 
 #------------------------------------------------------------------------------
 # conversion at 22.5 deg, typical corner
 #------------------------------------------------------------------------------
-demo: rtl
+demo: rtl layout
 	signoff sim $(CONFIG) loop --corner typical --at etf_phase=22.5
 
 #------------------------------------------------------------------------------

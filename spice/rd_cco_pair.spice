@@ -51,19 +51,6 @@ XMA26  M2A    N2A    VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.5  ad=0.1218 
 XMA27  OSCA2  M2A    VDD   VDD  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26
 XMA28  OSCA2  M2A    VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
 
-* estimated wiring, removed once drawn
-CWA1   IA     VSS   3f
-CWA2   PBA    VSS   2f
-CWA3   N0A    VSS   2f
-CWA4   M0A    VSS   1f
-CWA5   OSCA0  VSS   1f
-CWA6   N1A    VSS   2f
-CWA7   M1A    VSS   1f
-CWA8   OSCA1  VSS   1f
-CWA9   N2A    VSS   2f
-CWA10  M2A    VSS   1f
-CWA11  OSCA2  VSS   1f
-
 *==============================================================================
 * oscillator B
 *==============================================================================
@@ -106,17 +93,4 @@ XMB25  M2B    N2B    VDD   VDD  sky130_fd_pr__pfet_01v8 w=0.42 l=0.5  ad=0.1218 
 XMB26  M2B    N2B    VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.5  ad=0.1218 as=0.1218 pd=1.42  ps=1.42
 XMB27  OSCB2  M2B    VDD   VDD  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26
 XMB28  OSCB2  M2B    VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
-
-* estimated wiring, removed once drawn
-CWB1   IB     VSS   3f
-CWB2   PBB    VSS   2f
-CWB3   N0B    VSS   2f
-CWB4   M0B    VSS   1f
-CWB5   OSCB0  VSS   1f
-CWB6   N1B    VSS   2f
-CWB7   M1B    VSS   1f
-CWB8   OSCB1  VSS   1f
-CWB9   N2B    VSS   2f
-CWB10  M2B    VSS   1f
-CWB11  OSCB2  VSS   1f
 .ends
