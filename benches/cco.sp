@@ -12,13 +12,15 @@ VDD    vdd    0  {vdd}
 VLOAD  vload  0  {vdd}
 
 *------------------------------------------------------------------------------
-* input currents, 1.4 to 2.6 uA in 2.5 us steps
+* input currents, 55 to 145 % of I0
 *------------------------------------------------------------------------------
-* The operating point uses the dc value (I0) for the input pole.
-IINA   0  ia  dc 2u ac 1 pwl(0 1.4u 3u 1.4u 3.001u 1.6u 5.5u 1.6u 5.501u 1.8u 8u 1.8u 8.001u 2u 10.5u 2u 10.501u 2.2u 13u 2.2u 13.001u 2.4u 15.5u 2.4u 15.501u 2.6u)
+* The operating point uses the dc value (I0) for the input pole. The first
+* step lasts 4 us because four periods at 1.1 uA take up to 2.4 us at the
+* slow corner; the others last 2.5 us.
+IINA   0  ia  dc 2u ac 1 pwl(0 1.1u 4u 1.1u 4.001u 1.4u 6.5u 1.4u 6.501u 1.6u 9u 1.6u 9.001u 1.8u 11.5u 1.8u 11.501u 2u 14u 2u 14.001u 2.2u 16.5u 2.2u 16.501u 2.4u 19u 2.4u 19.001u 2.6u 21.5u 2.6u 21.501u 2.9u)
 RSA    ia  0  10meg
 CSA    ia  0  50f
-IINB   0  ib  dc 2u ac 1 pwl(0 1.4u 3u 1.4u 3.001u 1.6u 5.5u 1.6u 5.501u 1.8u 8u 1.8u 8.001u 2u 10.5u 2u 10.501u 2.2u 13u 2.2u 13.001u 2.4u 15.5u 2.4u 15.501u 2.6u)
+IINB   0  ib  dc 2u ac 1 pwl(0 1.1u 4u 1.1u 4.001u 1.4u 6.5u 1.4u 6.501u 1.6u 9u 1.6u 9.001u 1.8u 11.5u 1.8u 11.501u 2u 14u 2u 14.001u 2.2u 16.5u 2.2u 16.501u 2.4u 19u 2.4u 19.001u 2.6u 21.5u 2.6u 21.501u 2.9u)
 RSB    ib  0  10meg
 CSB    ib  0  50f
 
@@ -42,7 +44,7 @@ CRB0   oscb0  0  40f
 CRB1   oscb1  0  40f
 CRB2   oscb2  0  40f
 
-* Ring B starts one stage away from ring A, so their edges do not coincide.
+* ring start, one stage of each ring held low for the operating point
 .ic v(xdut.n0a)=0 v(xdut.n1b)=0
 
 *------------------------------------------------------------------------------
@@ -71,21 +73,38 @@ echo "tau_b_ns = $&tau_b"
 
 * frequency from four periods at the end of each step
 save vdd osca0 osca1 osca2 oscb0 oscb1 oscb2 i(vdd) ia
-tran 1n 18u 0 1n
+tran 1n 23u 0 1n
 let half = v(vdd)[0]/2
-let iin = 1.4 + 0.2*vector(7)
-let fa = vector(7)
-let fb = vector(7)
+let iin = 1.2 + 0.2*vector(9)
+let iin[0] = 1.1
+let iin[8] = 2.9
+let fa = vector(9)
+let fb = vector(9)
 let k = 0
-while k < 7
-  let t0 = 2.5e-6*k + 0.8e-6
+while k < 9
+  let t0 = 2.5e-6*k + 1.8e-6
+  let tend = 2.5e-6*k + 4e-6
+  if k = 0
+    let t0 = 0.8e-6
+  end
   meas tran ta1 when v(osca0)=$&half rise=1 td=$&t0
   meas tran ta5 when v(osca0)=$&half rise=5 td=$&t0
   meas tran tb1 when v(oscb0)=$&half rise=1 td=$&t0
   meas tran tb5 when v(oscb0)=$&half rise=5 td=$&t0
   let fa[k] = 4e-6/(ta5 - ta1)
   let fb[k] = 4e-6/(tb5 - tb1)
-  if k = 3
+
+  * A ring too slow to give four periods inside its step would be measured
+  * on the next step, so its frequency is voided and the fit fails.
+  if ta5 > tend
+    let fa[k] = 0
+    echo "ring A gave fewer than four periods in step $&k"
+  end
+  if tb5 > tend
+    let fb[k] = 0
+    echo "ring B gave fewer than four periods in step $&k"
+  end
+  if k = 4
     meas tran iavg avg i(vdd) from=$&ta1 to=$&ta5
     meas tran via avg v(ia) from=$&ta1 to=$&ta5
   end
@@ -103,9 +122,9 @@ let eb = vector(7)
 let j = 0
 while j < 7
   let n = j + 1
-  meas tran edge when suma=$&third cross=$&n td=8.5u
+  meas tran edge when suma=$&third cross=$&n td=12u
   let ea[j] = edge
-  meas tran edge when sumb=$&third cross=$&n td=8.5u
+  meas tran edge when sumb=$&third cross=$&n td=12u
   let eb[j] = edge
   let j = j + 1
 end
@@ -114,22 +133,36 @@ let db = eb[1,6] - eb[0,5]
 let skewa = vecmax(abs(da/(ea[6] - ea[0]) - 1/6))*100
 let skewb = vecmax(abs(db/(eb[6] - eb[0]) - 1/6))*100
 
-* least-squares line and deviation from it
-let im = mean(iin)
-let sa = mean((iin - im)*(fa - mean(fa)))/mean((iin - im)*(iin - im))
-let sb = mean((iin - im)*(fb - mean(fb)))/mean((iin - im)*(iin - im))
-let fita = mean(fa) + sa*(iin - im)
-let fitb = mean(fb) + sb*(iin - im)
-let lina = vecmax(abs(fa - fita)/fita)*100
-let linb = vecmax(abs(fb - fitb)/fitb)*100
-let f0a = fa[3]
-let f0b = fb[3]
-let fmaxa = fa[6]
-let fmaxb = fb[6]
+* least-squares lines over 70 to 130 % and 55 to 145 % of I0
+let x30 = iin[1,7]
+let fa30 = fa[1,7]
+let fb30 = fb[1,7]
+let m30 = mean(x30)
+let sa = mean((x30 - m30)*(fa30 - mean(fa30)))/mean((x30 - m30)*(x30 - m30))
+let sb = mean((x30 - m30)*(fb30 - mean(fb30)))/mean((x30 - m30)*(x30 - m30))
+let fita = mean(fa30) + sa*(x30 - m30)
+let fitb = mean(fb30) + sb*(x30 - m30)
+let lina = vecmax(abs(fa30 - fita)/fita)*100
+let linb = vecmax(abs(fb30 - fitb)/fitb)*100
+
+let m45 = mean(iin)
+let sa45 = mean((iin - m45)*(fa - mean(fa)))/mean((iin - m45)*(iin - m45))
+let sb45 = mean((iin - m45)*(fb - mean(fb)))/mean((iin - m45)*(iin - m45))
+let fita45 = mean(fa) + sa45*(iin - m45)
+let fitb45 = mean(fb) + sb45*(iin - m45)
+let lina45 = vecmax(abs(fa - fita45)/fita45)*100
+let linb45 = vecmax(abs(fb - fitb45)/fitb45)*100
+
+let f0a = fa[4]
+let f0b = fb[4]
+let fmaxa = fa[8]
+let fmaxb = fb[8]
 let idd = -iavg*1e6
 
 echo "linearity_a_pct = $&lina"
 echo "linearity_b_pct = $&linb"
+echo "linearity45_a_pct = $&lina45"
+echo "linearity45_b_pct = $&linb45"
 echo "f0_a_mhz = $&f0a"
 echo "f0_b_mhz = $&f0b"
 echo "kcco_a_mhz_ua = $&sa"

@@ -6,6 +6,12 @@
 .include $ROOT/spice/ring_diffuse.spice
 .include $ROOT/benches/readout.spice
 
+* Quiet devices are not evaluated again. Against the default on a 66 us cut
+* at the typical corner, the gain a window moved by at most 0.3 counts, less
+* than the default itself lies from a run at reltol=1e-4, and the CPU time
+* fell by a third.
+.option bypass=1
+
 * HOLD over windows 1 to 4, released before window 5 starts at 60.94 us
 VHOLD  hold_src 0  pwl(0 {vdd} 55u {vdd} 55.001u 0)
 

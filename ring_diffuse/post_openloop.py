@@ -5,26 +5,66 @@ import os
 import sys
 from pathlib import Path
 
-from ring_diffuse import estimator, waveform
+import numpy as np
+
+from ring_diffuse import counts, estimator, waveform
 
 WINDOWS = range(3, 19)
+PAIR_TOLERANCE = 3.0     # counts a HOLD swap pair may differ from the ring edges
+
+
+def gains_from_taps(columns, vdd, windows, swaps):
+    """Fractional swap-signed count difference of each window."""
+    time = columns["time"]
+    level = 1.5 * vdd
+    edges_a = counts.edges(time, columns["suma"], level)
+    edges_b = counts.edges(time, columns["sumb"], level)
+    bounds = [waveform.WINDOW_START + (window - 1) * waveform.PERIOD
+              for window in list(windows) + [windows[-1] + 1]]
+    counts_a = counts.window_counts(edges_a, bounds)
+    counts_b = counts.window_counts(edges_b, bounds)
+    return counts.swap_signed(counts_a, counts_b, swaps)
+
+
+def pair_errors(words, gains):
+    """Word pair sums against the ring edges, where the logic's mismatch
+    subtraction, equal in both windows of a pair, cancels."""
+    if len(words) != len(gains) or len(words) % 2:
+        raise counts.CountError("words and gains must come in whole swap pairs")
+    words = np.asarray(words, dtype=float)
+    gains = np.asarray(gains, dtype=float)
+    return (words[0::2] + words[1::2]) - (gains[0::2] + gains[1::2])
 
 
 def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     try:
-        columns = waveform.read(folder / "openloop.dat")
-        sampler = waveform.Sampler(columns, waveform.supply())
-        words = waveform.hold_words(sampler, WINDOWS)
-    except (waveform.WaveformError, estimator.RecordError) as error:
+        vdd = waveform.supply()
+        sampler = waveform.Sampler(waveform.read(folder / "openloop.dat"), vdd)
+        rows = [sampler.window(window) for window in WINDOWS]
+        if any(bit for bit, _, _ in rows):
+            raise estimator.RecordError("BIT is 1 in a HOLD window")
+        words = [estimator.unwrap_hold(word) for _, word, _ in rows]
+        swaps = [swap for _, _, swap in rows]
+        if swaps[0] != 0:
+            raise estimator.RecordError(f"window {WINDOWS[0]} runs with SWAP at 1")
+        gains = gains_from_taps(waveform.read(folder / "openloop_taps.dat"), vdd, WINDOWS, swaps)
+        errors = pair_errors(words, gains)
+    except (waveform.WaveformError, estimator.RecordError, counts.CountError) as error:
         print(f"openloop record refused: {error}", file=sys.stderr)
         return 1
-    gains = [estimator.unwrap_hold(word) for word in words]
-    (folder / "openloop.words").write_text(" ".join(str(gain) for gain in gains) + "\n")
-    even, odd = gains[0::2], gains[1::2]
-    print(f"counts_per_period = {sum(gains) / len(gains):.3f}")
-    print(f"counts_swap0 = {sum(even) / len(even):.3f}")
-    print(f"counts_swap1 = {sum(odd) / len(odd):.3f}")
+    (folder / "openloop.words").write_text(" ".join(str(word) for word in words) + "\n")
+
+    worst = float(np.max(np.abs(errors)))
+    print(f"counts_per_period = {np.mean(gains):.3f}")
+    print(f"counts_swap0 = {np.mean(gains[0::2]):.3f}")
+    print(f"counts_swap1 = {np.mean(gains[1::2]):.3f}")
+    print(f"words_per_period = {np.mean(words):.3f}")
+    print(f"word_pair_error_counts = {worst:.3f}")
+    if worst > PAIR_TOLERANCE:
+        print(f"openloop words refused: a swap pair of words lies {worst:.2f} counts "
+              f"from the ring edges, more than {PAIR_TOLERANCE}", file=sys.stderr)
+        return 1
     return 0
 
 
