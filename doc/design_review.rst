@@ -158,3 +158,75 @@ A second reading of the plan against the specification gave two more cases.
        gains of both SWAP signs), and the estimator fits the scale over them
        and the record together.
      - tests/test_estimator.py (all-ones record at 40.5 deg).
+
+3. Review of the updated plan
+-----------------------------
+
+After the first transistor cut the plan was updated with its measured figures
+and reviewed again by a reviewer who had no part in it. The table below keeps
+the six findings with the fix taken and the test or run that covers each.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 32 8 28 27
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR14
+     - HOLD words span -14 to +64 over 5 to 40 deg, G of 20 to 45 and 17
+       counts of mismatch, so no fixed 64-value window holds them.
+     - high
+     - HOLD words are unwrapped about the record's own REF0 gain of the same
+       SWAP sign, and rd_control removes the measured ring mismatch, so the
+       words stay near G D0(p).
+     - tests/test_estimator.py (a negative HOLD word at 5 deg and a word of
+       63 at 40 deg with a gain of 45, both without the removal; words within
+       0 to 8 at 5 deg with it).
+   * - DR15
+     - Ring mismatch of 10.6 % rms (96 counts a window at 3 sigma) cannot be
+       sized away while the input time constant stays at 10 ns.
+     - high
+     - rd_control takes the mismatch from the raw count differences of each
+       HOLD swap pair at full width and subtracts it, with the swap sign, from
+       every later window. Over an even record the subtractions sum to zero.
+     - row oscillator_mismatch (30 fixed seeds); tests/test_control_cosim.py
+       with 25 and 70 counts of mismatch; FIGURE_RINGCAP
+   * - DR16
+     - The nine long decks do not fit the two-core CI budget.
+     - high
+     - Quiet devices bypassed in the loop and openloop decks after a
+       comparison against a tight run of the same cut; every long deck's CPU
+       time recorded.
+     - doc/failures.rst 3.4 and the README's run table; still over the
+       budget and listed in signoff/pending (loop_cpu_time).
+   * - DR17
+     - Coherent capture quantisation at a whole-number advance, and a slow
+       corner G near 20, let the model miss the transistors' gain by more
+       than 5 % for no fault of either.
+     - high
+     - About 35 % more transconductance from pair current (22 uA a side);
+       the openloop bench reads the gain from the rings' interpolated tap
+       edges as a fractional count difference and checks the words against
+       it.
+     - openloop bench at every corner (ring_diffuse/counts.py,
+       tests/test_counts.py); tests/test_estimator.py sweeps the window
+       count's fraction at G = 16 and 33. The model agreement row waits for
+       the model.
+   * - DR18
+     - Signal and chopped ETF DC alone take 29 to 34 % of the rings' input
+       range.
+     - medium
+     - Rows on each ring's linearity over 55 to 145 % of I0, and the cco
+       bench prints the frequency at 145 % of I0 for the logic's clock
+       constraint.
+     - rows oscillator_range_a and oscillator_range_b at every corner.
+   * - DR19
+     - Ring edges kick their input nodes and interleaved rings couple, so a
+       small differential input could be held in a lock range.
+     - medium-high
+     - The rings are interleaved with grounded tap columns and metal shields
+       at every boundary between A and B (layout/rd_cco_pair.py).
+     - row deadzone on the extracted ring pair.

@@ -79,7 +79,7 @@ figure names the run that gave it.
    limit, and the configuration doubles every time-out for the fast corner's
    sake.
 
-3.3 Oscillator mismatch five times the budget (open)
+3.3 Oscillator mismatch five times the budget
    Eight mismatch seeds of the first ring design at the typical corner (plain
    ngspice with the tt_mm library, not through signoff) gave an A to B
    frequency difference of 8.0 % rms, about 72 counts a period at 3 sigma
@@ -87,9 +87,40 @@ figure names the run that gave it.
    input mirror dominates, because its devices are small to keep the input
    time constant below 10 ns (DR7). Four times the mirror area halved the
    spread but raised the input time constant to 9.5 ns through the PMOS
-   mirror. The present rings use 2/1 um mirror units and have not been run
-   with mismatch. A larger center current, a wider state range or degenerated
-   mirrors must be weighed before the offset row is built.
+   mirror.
+
+   The mismatch is now removed in rd_control instead. Each HOLD swap pair
+   gives it as the mean of the raw count differences, in which the signal
+   cancels, and it is subtracted with the swap sign from every later window.
+   Thirty fixed seeds of the drawn ring pair at the typical corner gave a
+   mean of +0.14 % and a sigma of 7.90 %, a 3 sigma band of -23.6 to
+   +23.8 % or about 71 counts a window (signoff sim cco_mismatch --corner
+   typical --samples 30), which the row oscillator_mismatch holds to 40 %.
+
+3.4 Loop deck cost, three attempts against 15 minutes (open)
+   A 12 us cut of the loop deck at the typical corner (plain ngspice on the
+   deck that signoff wrote, rusage all) took 58 s of CPU for 9825 accepted
+   and 2368 rejected time points, 6.5 Newton iterations a point and 0.56 ms
+   an iteration, of which 76 % went to loading devices. The rings set the
+   time points: the ring pair alone with its tap inverters gave the same
+   640 points a microsecond at 3.9 iterations a point. Replacing the kit
+   resistors of the heater, the degeneration and the bias with ideal ones
+   changed neither count, so they are not what needs the iterations.
+
+   The first attempt let the time-step control keep its default tolerance
+   (ngspice lowers trtol from 7 to 1 when a circuit holds XSPICE devices,
+   and set xtrtol=7 restores it). The cut ran 1.6 times faster, but over a
+   66 us HOLD cut the swap-signed gain a window fell from 26.3 to 24.6
+   counts, against 25.95 from a run at reltol=1e-4, so it was dropped. The
+   second attempt bypasses quiet devices (.option bypass=1). The same cut
+   ran in 223 s against 342 s, and the gain a window moved by at most
+   0.32 counts (26.25 to 26.58 against 25.94 to 26.37 without it), while
+   the default tolerance itself lies 0.3 counts above the reltol=1e-4 run.
+   The loop and openloop decks keep it. The third attempt changed the
+   maximum step on a 24 us cut: 2 ns took 104 s, 4 ns 105 s, 8 ns 124 s and
+   none at all gave 21 iterations a point, so 2 ns stays. The decks remain
+   near 24 minutes at the typical corner against the plan's 15 (row
+   loop_cpu_time in signoff/pending).
 
 4. Demodulator
 --------------
@@ -115,7 +146,7 @@ figure names the run that gave it.
 5. Loop gain
 ------------
 
-5.1 Open-loop gain short at the slow corner (open, first attempt)
+5.1 Open-loop gain short at the slow corner
    The openloop bench read 15.81 counts a period at the slow corner against
    the specification's 16, with 26.4 at typical and 29.8 at fast (signoff run
    of the whole configuration in a clean clone). The bench ETF scales its EMF with heater
@@ -124,6 +155,78 @@ figure names the run that gave it.
    55.6 against 48.2 ohm/sq), so the thermopile gives about 1.4 mV. Gm at
    -40 C (266 uS in the noise bench) and Kcco at the slow corner
    (1.56 MHz/uA against 1.96 in the cco bench) left the rest. The plan's count-gain budget (DR11) did not include the
-   heater supply. The fix to try is about 25 % more count gain at every
-   corner, from smaller ring capacitors or more pair current, while the fast
-   corner stays within the 40 counts that the state range allows.
+   heater supply.
+
+   The fix is more pair current, which keeps the ring frequency and so the
+   loop deck's cost. With 20 uA a side and 18 uA sinks the noise bench read
+   290 uS at typical but 311 uS at slow, -40 C, about 18.8 counts. The
+   pair's output resistance (about 160 kohm) is not far above the switch
+   and ring input (about 30 kohm), so at the slow corner about 16 % of the
+   signal current stays in the pair. The pair now runs 22 uA a side from
+   eleven tail units with W/L of 300/2 and 0.1 kohm of degeneration, and
+   the sinks take 20 uA. The noise bench reads 316.4 uS at typical and
+   333.7 uS at slow, -40 C (signoff sim noise on the schematic), and the
+   openloop bench read 21.74 counts a period at the slow corner with the
+   drawn ring pair and the schematic transconductor (signoff sim openloop
+   --corner slow).
+
+5.2 Sink headroom at the fast corner, cold
+   With 20 uA sinks the noise bench read 0.197 V across the sink at fast,
+   -40 C. The NMOS cascode gate is now set by a 0.6/8 um diode in rd_bias in
+   place of 0.6/6 um, which raises VBNC, and every corner reads 0.233 V or
+   more.
+
+6. Layout
+---------
+
+6.1 Degeneration resistor shorter than the rules allow
+   The kit's Magic rules read a res_high_po body 0.16 um shorter than drawn,
+   so a length of 0.5 um fails the 0.35 um minimum, as the kit's own
+   generator does. The resistors are drawn and simulated at 0.51 um (96.8
+   against 96.2 ohm). Splitting each into four pieces gave the same value
+   but LVS compared the merged size, so each leg is one piece, placed
+   dummy, A, B, dummy.
+
+6.2 Wiring of ring B under the capacitor plate
+   A first arrangement of rd_cco_pair routed ring B's band under the
+   grounded MiM plate, which gave IB 9.8 fF against IA 4.1 fF and PBB
+   7.4 fF against PBA 1.8 fF after extraction. All tracks now run in one
+   band above the supply rail, A beside B for each role, each between
+   grounded shields.
+
+6.3 Drawn rings run slower than their estimated wiring
+   The extracted ring pair runs at 3.84 MHz at typical with Kcco of
+   1.89 MHz/uA, against 4.00 MHz and 1.96 MHz/uA on the schematic with its
+   estimated wiring (signoff sim cco on both). The count gain above was
+   measured with the drawn rings.
+
+6.4 A schematic fault no longer reached the simulation
+   The planted noise fault made the side B sink units small in the
+   schematic of rd_gm. Once rd_gm was drawn, the rows simulate its
+   extracted layout, so a schematic patch no longer changes what is
+   simulated, and the layout script draws its sink fingers in shared
+   strips that do not take a smaller unit. The circuit fault now shortens
+   the demodulator's overlap delay in rd_demod, which is still simulated
+   from its schematic, and the demod_overlap row catches it (signoff sim
+   demod --corner typical in a patched copy read -0.22 ns against the
+   0.2 ns minimum).
+
+7. Benches
+----------
+
+7.1 Dead-zone figure set by the solver
+   The smallest input level of the dead-zone bench moves the ring currents
+   apart by about 2 nA, a ten-thousandth of the pair current. At reltol=1e-4
+   the figure read 16.8 % with a ratio of 1.17 at that level, from the
+   solver alone, and at 1e-3 the counts were 2 % off. At 1e-5 the first
+   level read 0.250 counts against 0.247 expected from the measured current
+   and ring gain, so the deck runs at 1e-5 and its row is judged at the
+   typical corner only (26 CPU minutes a run).
+
+7.2 Ring kick at the transconductor input
+   Ring kickback couples through the pair's gate-drain capacitance and
+   swings the dead-zone bench's inputs by about 40 uV across the 10 kohm
+   source, more than the smallest level of 7.5 uV. The bench checks the
+   window mean of the input, not its instantaneous value. This is also a
+   path by which the rings can pull each other.
+
