@@ -78,8 +78,15 @@ is not built yet, the row says so, and the part is listed in signoff/pending.
        a 46 ns input time constant turns that into 1.3 deg.
      - high
      - Oscillator input time constant of 10 ns or less.
-     - cco bench prints tau_a_ns and tau_b_ns. The loop run with one sink
-       widened by 4 % and the model's term wait for later work.
+     - rows oscillator_input_tau_a and oscillator_input_tau_b (10 ns at
+       every corner). A loop run at typical with side A's ten sink units
+       4 % wider (0.8 uA of offset, schematic transconductor, drawn rings)
+       read +0.11 deg at 5 deg and +0.71 deg at 40 deg against +0.83 and
+       +0.44 deg without it (signoff sim loop in patched copies). The shifts
+       of -0.72 and +0.27 deg exceed the plan's 0.2 deg, but a single
+       16-period record also carries the capture quantisation of DR17, so
+       they bound the offset term rather than measure it. The model's term
+       waits for the model.
    * - DR8
      - HOLD left the decision running, so words were unwrapped in the wrong
        window and the loop gave ones for 260 periods after release.
@@ -98,24 +105,26 @@ is not built yet, the row says so, and the part is listed in signoff/pending.
    * - DR10
      - The budget had no flicker term. Small sinks alone gave 40 nV/rtHz.
      - high
-     - Sinks of 252 um2 each and a pair of 300 um2 with L = 1.5 um.
+     - Sinks of 360 um2 each and a pair of 600 um2 with L = 2 um.
      - noise bench at the slow corner, 125 C.
    * - DR11
      - Harmonics, Gm at 125 C and Kcco at the fast corner left the count gain
        near the 16-count limit.
      - high
-     - Gm near 234 uS, I0 of 2 uA, a gain of about 27 counts at typical.
-     - openloop bench at every corner: 26.4 counts at typical and 29.8 at
-       fast, but 15.8 at slow, where the heater's power falls to about 0.70
-       of typical. The row is pending (doc/failures.rst, 5.1).
+     - Gm of 316 uS at typical from 22 uA a side, I0 of 2 uA (doc/failures.rst,
+       5.1).
+     - openloop bench at every corner. The first cut read 15.8 counts at
+       slow, where the heater's power falls to about 0.70 of typical; the
+       present one reads 21.7 at slow, 34.5 at typical and 38.9 at fast
+       (signoff sim openloop, drawn rings, schematic transconductor).
    * - DR12
      - A loop run with 32 MHz rings took about 16 minutes.
      - high
      - Rings at 4 MHz with both edges of all three taps counted, which keeps
        the count rate of 12 MHz rings with two edges at a third of the ring
        edges to simulate. The loop deck's CPU time is measured.
-     - doc/failures.rst (3.1 and 3.2) gives the measured CPU time, 35.9
-       minutes at typical, still over the 8-minute budget.
+     - doc/failures.rst (3.1, 3.2 and 3.4) gives the measured CPU times,
+       still over the budget.
    * - DR13
      - Swapping breaks the first-order shaping of count quantisation, and
        with bits that follow SWAP a fit of scale and mismatch from the record
@@ -193,14 +202,18 @@ the six findings with the fix taken and the test or run that covers each.
        HOLD swap pair at full width and subtracts it, with the swap sign, from
        every later window. Over an even record the subtractions sum to zero.
      - row oscillator_mismatch (30 fixed seeds); tests/test_control_cosim.py
-       with 25 and 70 counts of mismatch; FIGURE_RINGCAP
+       with 25 and 70 counts of mismatch; a loop run at typical with ring
+       A's three ramp capacitors 5 % larger (schematic rings, signoff sim
+       loop in a patched copy) read +0.67 deg at 5 deg and +0.49 deg at
+       40 deg, inside the 2 deg row.
    * - DR16
      - The nine long decks do not fit the two-core CI budget.
      - high
      - Quiet devices bypassed in the loop and openloop decks after a
        comparison against a tight run of the same cut; every long deck's CPU
        time recorded.
-     - doc/failures.rst 3.4 and the README's run table; still over the
+     - doc/failures.rst 3.4 and the README's run table. The whole .ci/run
+       took 86 minutes on eight cores and 429 CPU minutes, still over the
        budget and listed in signoff/pending (loop_cpu_time).
    * - DR17
      - Coherent capture quantisation at a whole-number advance, and a slow
@@ -229,4 +242,7 @@ the six findings with the fix taken and the test or run that covers each.
      - medium-high
      - The rings are interleaved with grounded tap columns and metal shields
        at every boundary between A and B (layout/rd_cco_pair.py).
-     - row deadzone on the extracted ring pair.
+     - row oscillator_deadzone on the drawn core at typical. It is missed,
+       226 % against 20 %, from a nearly constant offset of -0.6 counts a
+       window that the bench does not yet separate from a pull between the
+       rings (doc/failures.rst, 7.3), and stays in signoff/pending.

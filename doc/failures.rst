@@ -118,9 +118,19 @@ figure names the run that gave it.
    the default tolerance itself lies 0.3 counts above the reltol=1e-4 run.
    The loop and openloop decks keep it. The third attempt changed the
    maximum step on a 24 us cut: 2 ns took 104 s, 4 ns 105 s, 8 ns 124 s and
-   none at all gave 21 iterations a point, so 2 ns stays. The decks remain
-   near 24 minutes at the typical corner against the plan's 15 (row
-   loop_cpu_time in signoff/pending).
+   none at all gave 21 iterations a point, so 2 ns stays.
+
+   The drawn core then made the decks dearer. A 12 us cut of the loop deck
+   with the extracted transconductor and ring pair took 15893 time points,
+   3734 of them rejected, against 12193 and 2368 on the schematic, and the
+   drawn transconductor has 45 devices against 27. In the whole .ci/run in
+   a clean clone, one thread a deck and eight decks at once on eight cores,
+   the loop decks took 39 to 40 minutes at slow, 48 to 51 at typical and 55
+   at fast, the openloop decks 37 at slow and fast and 44 at typical, and
+   the dead-zone deck 25 (wall time of each run folder, with the cores
+   shared). The run took 86 minutes of wall time and 429 CPU minutes, so a
+   two-core machine would need about 215 minutes. The row loop_cpu_time in
+   signoff/pending keeps it open.
 
 4. Demodulator
 --------------
@@ -229,4 +239,27 @@ figure names the run that gave it.
    source, more than the smallest level of 7.5 uV. The bench checks the
    window mean of the input, not its instantaneous value. This is also a
    path by which the rings can pull each other.
+
+7.3 Offset on the drawn core in the dead-zone bench (open, first attempt)
+   On the schematic the dead-zone bench read 0.365, 0.729, 1.459 and 2.918
+   swap-corrected counts at 0.11 to 0.92 % of I0, 0.046 % off a line
+   through zero (signoff sim deadzone --corner typical --schematic). With
+   the drawn transconductor and ring pair the whole .ci/run read -0.333,
+   0.269, 0.712 and 2.423 counts at 0.116 to 0.921 %, so the row's 20 % was
+   missed with 226 %. Most of the change is a nearly constant -0.6 counts a
+   window, about 4 nA at the rings' inputs. The bench holds REF0 high, so
+   an offset of the drawn transconductor is not chopped as it is in the
+   loop and adds to the signal, and the bench cannot tell it from a pull
+   between the rings. Fitted with an offset the worst deviation is still
+   0.17 counts, 44 % of the smallest level. One path by which the rings
+   can pull each other is known: each ring edge kicks its input node, the
+   kick passes the closed switch to the transconductor's output, crosses
+   the pair's gate-drain capacitance (22 fF from INN to OUTP in the drawn
+   cell) to the input, where 7.2 showed tens of microvolts across the
+   source resistance, and returns to the other ring through the other
+   half of the pair. The next attempt must chop the input as the loop
+   does, or add a window pair at zero input, and repeat the extracted run
+   at reltol=1e-6 to find the solver's floor on the extracted netlist,
+   before the pair's outputs are cascoded against the kick. The row stays
+   in signoff/pending.
 

@@ -90,3 +90,11 @@ def test_word_pairs_against_edges():
     assert errors == pytest.approx([-0.3, -0.1])
     with pytest.raises(counts.CountError):
         pair_errors([27, 19, 26], [20.2, 26.1, 19.8])
+
+
+def test_openloop_without_tap_file_is_refused(tmp_path, monkeypatch, capsys):
+    from ring_diffuse import post_openloop
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", str(VDD))
+    assert post_openloop.main() == 1
+    assert "refused" in capsys.readouterr().err

@@ -1,0 +1,183 @@
+.. ---------------------------------------------------------------------------
+.. crossings.rst : block benches at the crossings of the specified ranges
+.. ---------------------------------------------------------------------------
+
+Corner crossings
+================
+
+The block benches were run once more at the crossings of the specified
+ranges of process, supply, temperature and passives, to show that no block
+stops working or misses a row away from the pairings of the sign-off
+corners. Those pair slow transistors with cold, low supply and high
+passives, and fast transistors with hot, high supply and low passives.
+
+1. Corners
+----------
+
+The slow corner of the configuration already is the slow and cold crossing.
+The other three are defined in benches/crossings.toml, which includes the
+readout's configuration and adds them:
+
+- slow: ss, 1.62 V, -40 C, resistors and capacitors high
+- fast_low_supply: ff, 1.62 V, 125 C, resistors and capacitors low
+- slow_passives_low: ss, 1.62 V, -40 C, resistors and capacitors low
+- fast_passives_high: ff, 1.98 V, 125 C, resistors and capacitors high
+
+The heater supply follows VDD at each corner.
+
+2. Runs
+-------
+
+Each block's shortest bench was run once at each corner, one run at a time
+on one thread, with the command below. The runs were made once, by hand,
+outside CI, and CI does not repeat them.
+
+::
+
+   signoff sim benches/crossings.toml BENCH --corner CORNER -j 1 --out /tmp/crossings/BENCH_CORNER
+
+rd_cco_pair and rd_gm are simulated from their extracted layouts (Magic,
+from build/layout), and rd_bias, rd_demod and the kit's hd cells from their
+schematics. The noise bench carries the input_noise row's temperature of
+125 C to every corner, so at slow and slow_passives_low it was also run at
+the corners' own -40 C with ``--at temp=-40``. At slow_passives_low it was
+run once more with ``--at temp=125``, which gave the same figures as the
+plain run. The loop, openloop, deadzone and cco_mismatch benches were not
+run at the crossings.
+
+3. Results
+----------
+
+The table below gives, for each block and bench, the figures that the rows
+of signoff/ring_diffuse.toml read from it, and whether each row's limit is
+met. Figures of rings A and B are given as A / B. A figure that no row reads
+is marked as such. Both noise temperatures are given at the two cold corners,
+and the input_noise row judges the 125 C figure.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 13 21 17 17 17 17
+
+   * - Block, bench
+     - Figure, limit
+     - slow
+     - fast_low_supply
+     - slow_passives_low
+     - fast_passives_high
+   * - rd_cco_pair, cco
+     - | linearity_a/b_pct, max 2 %
+       | linearity45_a/b_pct, max 2 %
+       | tau_a/b_ns, max 10 ns
+       | fmax_a/b_mhz, no row
+     - | 0.378 / 0.458, met
+       | 1.163 / 1.416, met
+       | 3.38 / 3.35, met
+       | 4.505 / 4.506
+     - | 0.158 / 0.226, met
+       | 0.484 / 0.809, met
+       | 4.45 / 4.42, met
+       | 6.928 / 6.929
+     - | 0.369 / 0.507, met
+       | 1.227 / 1.509, met
+       | 3.38 / 3.35, met
+       | 5.770 / 5.772
+     - | 0.083 / 0.228, met
+       | 0.229 / 0.540, met
+       | 4.49 / 4.46, met
+       | 4.661 / 4.663
+   * - rd_bias and rd_gm, noise at 125 C
+     - | input_nv_rthz, max 30 nV/rtHz
+       | gm_us, no row
+       | pair_vsd_v, no row
+       | tail_vsd_v, no row
+       | sink_vsd_v, no row
+     - | 18.47, met
+       | 250.0
+       | 0.282
+       | 0.360
+       | 0.246
+     - | 19.25, met
+       | 199.9
+       | 0.191
+       | 0.389
+       | 0.237
+     - | 18.30, met
+       | 252.1
+       | 0.282
+       | 0.360
+       | 0.246
+     - | 18.19, met
+       | 252.4
+       | 0.247
+       | 0.402
+       | 0.234
+   * - rd_bias and rd_gm, noise at -40 C
+     - | input_nv_rthz, max 30 nV/rtHz
+       | gm_us, no row
+       | pair_vsd_v, no row
+       | tail_vsd_v, no row
+       | sink_vsd_v, no row
+     - | 12.70, within 30
+       | 333.6
+       | 0.415
+       | 0.245
+       | 0.263
+     - not a corner temperature
+     - | 12.55, within 30
+       | 337.2
+       | 0.415
+       | 0.245
+       | 0.263
+     - not a corner temperature
+   * - rd_demod, demod
+     - demod_overlap_ns, min 0.2 ns
+     - 0.968, met
+     - 0.838, met
+     - 0.960, met
+     - 0.550, met
+   * - rd_bias with all blocks, startup
+     - settle_us, max 20 us
+     - 11.16, met
+     - 10.71, met
+     - 11.01, met
+     - 10.87, met
+   * - rd_heater
+     - no bench of its own
+     - not run
+     - not run
+     - not run
+     - not run
+
+4. Findings
+-----------
+
+No block stopped working and no row was missed at any of the four corners.
+The closest margins are the ring B range linearity at slow_passives_low
+(1.509 % against 2 %) and the demodulator overlap at fast_passives_high
+(0.550 ns against 0.2 ns). The fast rows of linearity hold within the
+stretch row's 1 % at both hot crossings, with 0.158 / 0.226 % at
+fast_low_supply and 0.083 / 0.228 % at fast_passives_high.
+
+The transconductor is weakest at fast_low_supply. Its transconductance into
+the demodulator and rings is 199.9 uS against 250.0 to 252.4 uS at the
+other corners at 125 C, and its pair has 0.191 V across it. The pair's well
+is tied to VDD, so at 1.62 V its body effect is smallest, and with fast
+low-threshold devices at 125 C its sources sit closest to the outputs,
+which the switches and ring inputs hold near 0.556 V. No row reads the
+transconductance of this bench, but the open-loop count gain scales with it,
+and the openloop bench was not run at this corner.
+
+rd_heater has no bench of its own. It is driven only in the loop and
+openloop decks, which were not run at the crossings.
+
+5. Ring frequency for the clock constraint
+------------------------------------------
+
+The highest ring frequency at 145 % of I0 over the four corners is
+6.929 MHz, ring B at fast_low_supply (ring A 6.928 MHz), from the cco bench
+on the extracted ring pair. Each current-starved stage charges its
+capacitor over a swing set by the supply, so the low supply with low
+capacitors gives the fastest rings of the crossings, although the
+transistors are no faster than at the fast corner. The fast corner itself
+was not run here. The tap clocks of rd_control must be constrained at no
+less than the higher of this figure and the fast corner's.
