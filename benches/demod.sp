@@ -119,7 +119,9 @@ while k < 5
       meas tran tr when v(xdut.gb)=$&thr rise=1 td=$&ta
       meas tran tf when v(xdut.ga)=$&thr fall=1 td=$&ta
     end
-    if tr < tlate & tf < tlate
+    * A failed measure keeps the time of an earlier edge, so both crossings
+    * must also lie after this one.
+    if tr > ta & tf > ta & tr < tlate & tf < tlate
       let ov = (tf - tr)*1e9
     end
     let overlap[k] = ov
