@@ -12,18 +12,20 @@
 * fell by a third.
 .option bypass=1
 
-* HOLD over windows 1 to 4, released before window 5 starts at 60.94 us
-VHOLD  hold_src 0  pwl(0 {vdd} 55u {vdd} 55.001u 0)
+* HOLD over windows 1 to 4. The logic takes HOLD through two REF45 falling
+* flops, so it is released between window 2's start at 35.94 us and window
+* 3's at 48.44 us, and window 5 converts from 73.44 us.
+VHOLD  hold_src 0  pwl(0 {vdd} 42u {vdd} 42.001u 0)
 
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(bit) v(swap) v(strobe) v(word0) v(word1) v(word2) v(word3) v(word4) v(word5) v(phase) i(vdd)
-tran 50n 267u 0 2n
+tran 50n 279.5u 0 2n
 
 * settled conversion, windows 5 to 20
-meas tran idd avg i(vdd) from=60.9375u to=260.9375u
+meas tran idd avg i(vdd) from=73.4375u to=273.4375u
 let supply = -idd * 1e6
 echo "supply_ua = $&supply"
 

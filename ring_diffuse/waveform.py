@@ -5,7 +5,7 @@
 
 Window j runs from the REF45 falling edge at WINDOW_START + (j - 1) T to
 the next one, and its word is registered at the heater clock's rising edge
-that follows, at (j + 1) T.
+that follows, at (j + 2) T.
 """
 
 import os
@@ -14,7 +14,7 @@ from pathlib import Path
 from ring_diffuse.estimator import Record, RecordError
 
 PERIOD = 12.5e-6
-WINDOW_START = 10.9375e-6
+WINDOW_START = 23.4375e-6     # reset released on the second heater clock fall
 STROBE_SAMPLE = 3.0e-6       # after the heater clock edge, inside the strobe pulse
 WORD_BITS = 6
 
@@ -75,7 +75,7 @@ class Sampler:
         return sum(self.level(f"word{bit}", at) << bit for bit in range(WORD_BITS))
 
     def strobe_time(self, window):
-        return (window + 1) * PERIOD + STROBE_SAMPLE
+        return (window + 2) * PERIOD + STROBE_SAMPLE
 
     def window(self, window):
         """BIT, WORD and the SWAP sign in force during the window."""

@@ -86,15 +86,40 @@ module rd_control #(
   endfunction
 
   //----------------------------------------------------------------------------
+  // Reset and HOLD synchronisers
+  //----------------------------------------------------------------------------
+  // RST_N is asserted at once and released on the second CLK_HEAT falling
+  // edge, 4.7 us ahead of the REF45 falling edge that takes the baseline.
+  // HOLD is taken through two REF45 falling flops that come out of reset
+  // asserted, so the first two windows after reset always run as one HOLD
+  // swap pair and load the mismatch register.
+  logic [1:0] reset_sync;
+  logic       reset_n;
+  logic [1:0] hold_sync;
+  logic       hold_synced;
+
+  always_ff @(negedge clk_heat or negedge rst_n)
+    if (!rst_n) reset_sync <= '0;
+    else        reset_sync <= {reset_sync[0], 1'b1};
+
+  assign reset_n = reset_sync[1];
+
+  always_ff @(negedge ref45 or negedge reset_n)
+    if (!reset_n) hold_sync <= '1;
+    else          hold_sync <= {hold_sync[0], hold};
+
+  assign hold_synced = hold_sync[1];
+
+  //----------------------------------------------------------------------------
   // Tap edge counters
   //----------------------------------------------------------------------------
   counts_t gray_a, gray_b;
 
   for (genvar k = 0; k < TAPS; k++) begin : g_tap
-    rd_gray_counter #(.WIDTH(W), .FALLING(1'b0)) u_count_a_rise (.clk(osc_a[k]), .rst_n, .gray(gray_a[2*k]));
-    rd_gray_counter #(.WIDTH(W), .FALLING(1'b1)) u_count_a_fall (.clk(osc_a[k]), .rst_n, .gray(gray_a[2*k+1]));
-    rd_gray_counter #(.WIDTH(W), .FALLING(1'b0)) u_count_b_rise (.clk(osc_b[k]), .rst_n, .gray(gray_b[2*k]));
-    rd_gray_counter #(.WIDTH(W), .FALLING(1'b1)) u_count_b_fall (.clk(osc_b[k]), .rst_n, .gray(gray_b[2*k+1]));
+    rd_gray_counter #(.WIDTH(W), .FALLING(1'b0)) u_count_a_rise (.clk(osc_a[k]), .rst_n(reset_n), .gray(gray_a[2*k]));
+    rd_gray_counter #(.WIDTH(W), .FALLING(1'b1)) u_count_a_fall (.clk(osc_a[k]), .rst_n(reset_n), .gray(gray_a[2*k+1]));
+    rd_gray_counter #(.WIDTH(W), .FALLING(1'b0)) u_count_b_rise (.clk(osc_b[k]), .rst_n(reset_n), .gray(gray_b[2*k]));
+    rd_gray_counter #(.WIDTH(W), .FALLING(1'b1)) u_count_b_fall (.clk(osc_b[k]), .rst_n(reset_n), .gray(gray_b[2*k+1]));
   end
 
   //----------------------------------------------------------------------------
@@ -112,8 +137,8 @@ module rd_control #(
   logic    ended_swap;
   logic    ended_hold;
 
-  always_ff @(negedge ref45 or negedge rst_n)
-    if (!rst_n) begin
+  always_ff @(negedge ref45 or negedge reset_n)
+    if (!reset_n) begin
       capture_a   <= '0;
       capture_b   <= '0;
       started     <= 1'b0;
@@ -133,8 +158,8 @@ module rd_control #(
 
       // next window
       started     <= 1'b1;
-      window_hold <= hold;
-      if (!started || (window_hold && !hold))
+      window_hold <= hold_synced;
+      if (!started || (window_hold && !hold_synced))
         swap <= 1'b0;
       else
         swap <= !swap;
@@ -171,8 +196,8 @@ module rd_control #(
   assign state_next = ended_hold ? step : state + step;
   assign decision   = !ended_hold && (state_next > 0);
 
-  always_ff @(posedge clk_heat or negedge rst_n)
-    if (!rst_n) begin
+  always_ff @(posedge clk_heat or negedge reset_n)
+    if (!reset_n) begin
       last_a     <= '0;
       last_b     <= '0;
       mismatch   <= '0;
@@ -210,8 +235,8 @@ module rd_control #(
   // STROBE is high from the CLK_HEAT rising edge that registers a word to the
   // next falling edge. It is the XOR of two flops on opposite edges, which
   // never change together, so it cannot glitch.
-  always_ff @(negedge clk_heat or negedge rst_n)
-    if (!rst_n) strobe_clear <= 1'b0;
+  always_ff @(negedge clk_heat or negedge reset_n)
+    if (!reset_n) strobe_clear <= 1'b0;
     else        strobe_clear <= strobe_set;
 
   assign strobe = strobe_set ^ strobe_clear;

@@ -45,6 +45,22 @@ def pulse_edges(text, name, stop):
     return np.array(edges)
 
 
+def pwl_rise(text, name, level):
+    """First time a PWL source of the deck rises through level."""
+    line = re.search(rf"^{name}\s.*PWL\(([^)]*)\)", text, re.M).group(1)
+    scale = {"n": 1e-9, "u": 1e-6}
+    vdd = deck_vdd(text)
+    fields = line.split()
+    times = [float(f[:-1]) * scale[f[-1]] if f[-1] in scale else float(f)
+             for f in fields[0::2]]
+    values = [vdd if f == "{vdd}" else float(f) for f in fields[1::2]]
+    for k in range(1, len(times)):
+        if values[k - 1] <= level < values[k]:
+            fraction = (level - values[k - 1]) / (values[k] - values[k - 1])
+            return times[k - 1] + fraction * (times[k] - times[k - 1])
+    raise ValueError(f"{name} never rises through {level}")
+
+
 #------------------------------------------------------------------------------
 # waveform helpers
 #------------------------------------------------------------------------------
@@ -72,16 +88,21 @@ def signed6(word):
 # expected behaviour
 #------------------------------------------------------------------------------
 def expected_periods(ref45_falls, hold_at_falls, edges_a, edges_b):
-    """One entry per whole window: what the next CLK_HEAT rise registers."""
+    """One entry per whole window: what the next CLK_HEAT rise registers.
+
+    ref45_falls begins with the baseline, the first fall after the internal
+    reset release.
+    """
+    # HOLD passes two REF45 falling flops that come out of reset at 1
+    def mode(k):
+        return hold_at_falls[k - 2] if k >= 2 else 1
+
     periods = []
     state = 0
-    swap = 0
-    window_hold = None
+    swap, window_hold = 0, mode(0)
     mismatch, pair_first, pair_open = 0, 0, False
     for k in range(1, len(ref45_falls)):
         start, end = ref45_falls[k - 1], ref45_falls[k]
-        if k == 1:
-            swap, window_hold = 0, hold_at_falls[0]
         count_a = np.count_nonzero((edges_a >= start) & (edges_a < end))
         count_b = np.count_nonzero((edges_b >= start) & (edges_b < end))
         difference = int(count_a - count_b)
@@ -95,7 +116,7 @@ def expected_periods(ref45_falls, hold_at_falls, edges_a, edges_b):
 
         state_next = step if window_hold else state + step
         decision = int(not window_hold and state_next > 0)
-        next_hold = hold_at_falls[k]
+        next_hold = mode(k)
         next_swap = 0 if (window_hold and not next_hold) else 1 - swap
         periods.append({
             "window_swap": swap, "window_hold": window_hold,
@@ -162,8 +183,14 @@ def sampled(run):
     half = vdd / 2
 
     clk_rises = crossings(time, wave["clk_heat"], half, True)
+    clk_falls = crossings(time, wave["clk_heat"], half, False)
     ref45_falls = crossings(time, wave["ref45"], half, False)
     strobe_rises = crossings(time, wave["strobe"], half, True)
+
+    # reset is released inside on the second CLK_HEAT fall after RST_N rises
+    rst_rise = pwl_rise(text, "VRST", half)
+    release = clk_falls[clk_falls > rst_rise][1]
+    ref45_falls = ref45_falls[ref45_falls > release]
 
     # a period is sampled 1 us after the CLK_HEAT rise that registers it
     record = []
@@ -184,8 +211,8 @@ def sampled(run):
                   if any(rise > ref45_falls[k + 1] for rise in clk_rises)]
     periods = [periods[k] for k in registered]
     return {"record": record, "periods": periods, "clk_rises": clk_rises,
-            "ref45_falls": ref45_falls, "strobe_rises": strobe_rises,
-            "mismatch": run["mismatch"]}
+            "clk_falls": clk_falls, "ref45_falls": ref45_falls,
+            "strobe_rises": strobe_rises, "mismatch": run["mismatch"]}
 
 
 #------------------------------------------------------------------------------
@@ -207,6 +234,13 @@ def test_hold_words_lose_the_mismatch(sampled):
         expected = sign * sampled["mismatch"] if index < 2 else 0
         assert abs((got["word"] - expected + 32) % 64 - 32) <= 1, (index, got)
         assert got["bit"] == 0 and got["sel"] == 0
+
+
+def test_first_strobe_follows_the_release(sampled):
+    # the baseline is the first REF45 fall after the internal reset release,
+    # so the first word is registered on the CLK_HEAT rise after the next fall
+    falls, first = sampled["ref45_falls"], sampled["strobe_rises"][0]
+    assert falls[1] < first < falls[1] + 2e-6
 
 
 def test_swap_alternates_and_restarts(sampled):
@@ -261,8 +295,8 @@ def test_broken_records_fail(sampled):
 def test_no_unknown_after_reset(run, sampled):
     wave, vdd = run["wave"], run["vdd"]
     time = wave["time"]
-    edges = np.concatenate([sampled["clk_rises"], sampled["ref45_falls"],
-                            crossings(time, wave["clk_heat"], vdd / 2, False)])
+    edges = np.concatenate([sampled["clk_rises"], sampled["clk_falls"],
+                            crossings(time, wave["ref45"], vdd / 2, False)])
     checked = 0
     for when in np.arange(0.2e-6, run["stop"], 50e-9):
         if np.any((when >= edges) & (when < edges + 5e-9)):

@@ -65,7 +65,7 @@ def test_garbled_waveform_is_refused():
 
 def test_gains_from_taps_follow_swap():
     # ring A 20 counts ahead on SWAP 0 and 20 behind on SWAP 1: a gain of 20
-    time = np.arange(0.0, 62e-6, STEP)
+    time = np.arange(0.0, 75e-6, STEP)
     windows = range(3, 5)
     first = waveform.WINDOW_START + 2 * waveform.PERIOD
     middle = first + waveform.PERIOD

@@ -20,14 +20,14 @@ def write_transient(path, record, hold_windows=(3, 4), first=5, strobe_missing=N
     for index, (bit, word) in enumerate(zip(record.bits, record.words)):
         windows[first + index] = (bit, word)
     last = max(windows)
-    stop = (last + 2) * waveform.PERIOD
+    stop = (last + 3) * waveform.PERIOD
     names = ["time", "v(bit)", "v(swap)", "v(strobe)"] + [f"v(word{bit})" for bit in range(6)] + ["v(phase)"]
     lines = [" ".join(names)]
     for step in range(int(stop / STEP) + 1):
         time = step * STEP
         window = int((time - waveform.WINDOW_START) // waveform.PERIOD) + 1
         swap = (window - 1) % 2 if window >= 1 else 0
-        registered = int(time // waveform.PERIOD) - 1
+        registered = int(time // waveform.PERIOD) - 2
         bit, word = windows.get(registered, (0, 0))
         strobe = 1 if registered in windows and registered != strobe_missing \
             and time % waveform.PERIOD < 0.5 * waveform.PERIOD else 0

@@ -68,7 +68,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save clk_heat ref45 hold sel swap bit word0 word1 word2 word3 word4 word5 strobe
-tran 5n 65.5u 0 20n
+tran 5n 90.5u 0 20n
 wrdata control_cosim.txt clk_heat ref45 hold sel swap bit word0 word1 word2 word3 word4 word5 strobe
 rusage totalcputime
 .endc
