@@ -11,11 +11,13 @@ harmonic n of the EMF to (-1)^((n-1)/2) / n^2 |H_n| / |H_1| sin(phi_n - n t),
 normalised so that the fundamental alone gives sin(p - t).
 """
 
+import functools
 import math
 
 HARMONICS = range(1, 16, 2)
 
 
+@functools.lru_cache(maxsize=4096)
 def gain(phase_deg, reference_deg):
     """Demodulated gain for ETF phase and reference angle, in degrees."""
     if not -89.0 < phase_deg < 89.0:

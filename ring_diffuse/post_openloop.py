@@ -36,36 +36,48 @@ def pair_errors(words, gains):
     return (words[0::2] + words[1::2]) - (gains[0::2] + gains[1::2])
 
 
-def main():
-    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
-    try:
-        vdd = waveform.supply()
-        sampler = waveform.Sampler(waveform.read(folder / "openloop.dat"), vdd)
-        rows = [sampler.window(window) for window in WINDOWS]
-        if any(bit for bit, _, _ in rows):
-            raise estimator.RecordError("BIT is 1 in a HOLD window")
-        words = [estimator.unwrap_hold(word) for _, word, _ in rows]
-        swaps = [swap for _, _, swap in rows]
-        if swaps[0] != 0:
-            raise estimator.RecordError(f"window {WINDOWS[0]} runs with SWAP at 1")
-        gains = gains_from_taps(waveform.read(folder / "openloop_taps.dat"), vdd, WINDOWS, swaps)
-        errors = pair_errors(words, gains)
-    except (waveform.WaveformError, estimator.RecordError, counts.CountError) as error:
-        print(f"openloop record refused: {error}", file=sys.stderr)
-        return 1
+def measure(folder, vdd):
+    """Figures of an openloop transient."""
+    sampler = waveform.Sampler(waveform.read(folder / "openloop.dat"), vdd)
+    rows = [sampler.window(window) for window in WINDOWS]
+    if any(bit for bit, _, _ in rows):
+        raise estimator.RecordError("BIT is 1 in a HOLD window")
+    words = [estimator.unwrap_hold(word) for _, word, _ in rows]
+    swaps = [swap for _, _, swap in rows]
+    if swaps[0] != 0:
+        raise estimator.RecordError(f"window {WINDOWS[0]} runs with SWAP at 1")
+    gains = gains_from_taps(waveform.read(folder / "openloop_taps.dat"), vdd, WINDOWS, swaps)
+    errors = pair_errors(words, gains)
     (folder / "openloop.words").write_text(" ".join(str(word) for word in words) + "\n")
+    return {
+        "counts_per_period": float(np.mean(gains)),
+        "counts_swap0": float(np.mean(gains[0::2])),
+        "counts_swap1": float(np.mean(gains[1::2])),
+        "words_per_period": float(np.mean(words)),
+        "word_pair_error_counts": float(np.max(np.abs(errors))),
+    }
 
-    worst = float(np.max(np.abs(errors)))
-    print(f"counts_per_period = {np.mean(gains):.3f}")
-    print(f"counts_swap0 = {np.mean(gains[0::2]):.3f}")
-    print(f"counts_swap1 = {np.mean(gains[1::2]):.3f}")
-    print(f"words_per_period = {np.mean(words):.3f}")
-    print(f"word_pair_error_counts = {worst:.3f}")
+
+def report(figures):
+    """Prints the figures, and returns 1 when the words stray from the ring edges."""
+    for name, value in figures.items():
+        print(f"{name} = {value:.3f}")
+    worst = figures["word_pair_error_counts"]
     if worst > PAIR_TOLERANCE:
         print(f"openloop words refused: a swap pair of words lies {worst:.2f} counts "
               f"from the ring edges, more than {PAIR_TOLERANCE}", file=sys.stderr)
         return 1
     return 0
+
+
+def main():
+    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    try:
+        figures = measure(folder, waveform.supply())
+    except (waveform.WaveformError, estimator.RecordError, counts.CountError) as error:
+        print(f"openloop record refused: {error}", file=sys.stderr)
+        return 1
+    return report(figures)
 
 
 if __name__ == "__main__":

@@ -1,0 +1,497 @@
+#------------------------------------------------------------------------------
+# blocks.py : block simulations that parameterise the loop model
+#------------------------------------------------------------------------------
+"""Block decks that give the loop model its parameters.
+
+Both decks run at the corner and mismatch sample that signoff sets up. The
+ring deck feeds rd_cco_pair from ideal currents through 10 Mohm and 50 fF,
+as the cco bench does, for each ring's frequency at a few currents, its input
+time constant and its input current noise. The chain deck drives rd_bias,
+rd_gm, rd_demod and rd_cco_pair from the thermopile's 2 x 10 kohm for the
+transconductance and its lag at 80 kHz and the input noise, and steps the
+demodulator through its four kinds of commutation at zero input for
+the offset X, the switch delays and the charge each edge injects. The heater
+switch with the bench heater beside it gives the heater power.
+"""
+
+import math
+import os
+import subprocess
+from pathlib import Path
+
+import numpy as np
+
+from ring_diffuse import counts, model
+
+RING_LEVELS = (1.2e-6, 1.6e-6, 2.0e-6, 2.4e-6, 2.8e-6)     # A, 60 to 140 % of I0
+OFFSET_LEVELS = (1.4e-6, 2.0e-6, 2.6e-6)
+SETTLE = 0.3e-6           # s, from a current step to the first counted edge
+STEP_CHARGE = 2.4e-12     # A s, a level counts for this charge over its current, three cycles at slow
+
+# chain transient, one commutation every spacing, both sized in cycles of the
+# slower ring at the level nearest I0 as the ring deck measured it
+START_CYCLES = 2.0
+EDGE_CYCLES = 3.5
+EDGES = model.EDGE_NAMES  # SWAP falls, REF0 rises and falls, SWAP rises
+GUARD = 30e-9             # s, ahead of an edge, where the current is still the old one
+SETTLED = 150e-9          # s, after an edge, by which the new current has settled
+CYCLES = 1                # whole ring cycles for each settled current
+
+# ring start, one stage of each ring held low for the operating point
+RING_START = ".ic v({prefix}n0a)=0 v({prefix}n0b)=0"
+
+
+class BlockError(RuntimeError):
+    """A block simulation that failed or can't be read."""
+
+
+#------------------------------------------------------------------------------
+# environment
+#------------------------------------------------------------------------------
+class Session:
+    """Corner, sample and files that signoff hands a command."""
+
+    def __init__(self, environ=None):
+        environ = os.environ if environ is None else environ
+        missing = [name for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST",
+                                     "SIGNOFF_CORNER", "SIGNOFF_VDD", "SIGNOFF_TEMP")
+                   if not environ.get(name)]
+        if missing:
+            raise BlockError("not run by signoff: " + ", ".join(missing) + " unset")
+        self.folder = Path(environ["SIGNOFF_DIR"])
+        self.header = Path(environ["SIGNOFF_HEADER"])
+        self.netlist = Path(environ["SIGNOFF_NETLIST"])
+        self.corner = environ["SIGNOFF_CORNER"]
+        self.seed = environ.get("SIGNOFF_SEED") or ""
+        self.vdd = float(environ["SIGNOFF_VDD"])
+        self.temp = float(environ["SIGNOFF_TEMP"])
+        for path in (self.header, self.netlist):
+            if not path.is_file():
+                raise BlockError(f"{path} is missing")
+        self.folder.mkdir(parents=True, exist_ok=True)
+
+    @property
+    def name(self):
+        return f"{self.corner} sample {self.seed}" if self.seed else self.corner
+
+    def includes(self):
+        return f".include {self.header}\n.include {self.netlist}\n"
+
+    def run(self, name, text):
+        """Runs one deck in the run folder and returns its log."""
+        init = self.folder / ".spiceinit"
+        if not init.is_file():
+            init.write_text("set num_threads=1\nset ng_nomodcheck\nset norefvalue\n"
+                            "set numdgt=10\nset ngbehavior=hsa\n")
+        deck = self.folder / f"{name}.sp"
+        deck.write_text(text)
+        log = self.folder / f"{name}.log"
+        with open(log, "w") as output:
+            result = subprocess.run(["ngspice", "-b", deck.name], cwd=self.folder,
+                                    stdout=output, stderr=subprocess.STDOUT)
+        text = log.read_text(errors="replace")
+        if result.returncode != 0:
+            raise BlockError(f"{name} deck failed with exit status {result.returncode}, see {log}")
+        for line in text.splitlines():
+            lowered = line.lower()
+            if lowered.startswith("error") or "simulation interrupted" in lowered \
+                    or "timestep too small" in lowered:
+                raise BlockError(f"{name} deck: {line.strip()}")
+        return text
+
+
+def figures(text, names, source):
+    """Values printed as 'name = value' in a log."""
+    found = {}
+    for line in text.splitlines():
+        parts = line.split("=")
+        if len(parts) != 2:
+            continue
+        key = parts[0].strip()
+        if key in names:
+            try:
+                found[key] = float(parts[1].split()[0])
+            except (ValueError, IndexError):
+                raise BlockError(f"{source} prints {key} as '{parts[1].strip()}'") from None
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise BlockError(f"{source} does not print " + ", ".join(missing))
+    for name, value in found.items():
+        if not math.isfinite(value):
+            raise BlockError(f"{source} prints {name} = {value}")
+    return found
+
+
+def read_columns(path, names):
+    """wrdata output with vector names, as numpy columns."""
+    path = Path(path)
+    if not path.is_file():
+        raise BlockError(f"{path} is missing")
+    lines = path.read_text().splitlines()
+    if not lines:
+        raise BlockError(f"{path} is empty")
+    header = lines[0].split()
+    try:
+        data = np.loadtxt(lines[1:], ndmin=2)
+    except ValueError as error:
+        raise BlockError(f"{path} can't be read: {error}") from None
+    if data.shape[1] != len(header) or len(data) < 2:
+        raise BlockError(f"{path} holds {data.shape[1]} columns under {len(header)} names")
+    columns = {name.lower(): data[:, index] for index, name in enumerate(header)}
+    missing = [name for name in names if name not in columns]
+    if missing:
+        raise BlockError(f"{path} holds no " + ", ".join(missing))
+    if not np.all(np.isfinite(data)):
+        raise BlockError(f"{path} holds a value that is not a number")
+    return columns
+
+
+#------------------------------------------------------------------------------
+# measurements
+#------------------------------------------------------------------------------
+def level_schedule(levels):
+    """Start and end of each input current level."""
+    bounds, start = [], 0.0
+    for level in levels:
+        span = SETTLE + STEP_CHARGE / level
+        bounds.append((start, start + span))
+        start += span
+    return bounds
+
+
+def cycle_marks(time, tap_sum, vdd):
+    """Every sixth tap edge, one mark a ring cycle."""
+    edges = counts.edges(time, tap_sum, 1.5 * vdd)
+    return edges[::6], edges
+
+
+def frequency(edges, start, stop):
+    """Ring frequency from the whole cycles between start and stop."""
+    inside = edges[(edges >= start) & (edges < stop)]
+    cycles = (len(inside) - 1) // 6
+    if cycles < 2:
+        raise BlockError(f"fewer than two ring cycles between {start * 1e6:.2f} and {stop * 1e6:.2f} us")
+    return cycles / (inside[6 * cycles] - inside[0])
+
+
+def input_tau(frequencies, impedance):
+    """Time constant of the input node from where |Z| falls to 1/sqrt(2) of its low value."""
+    frequencies = np.asarray(frequencies, dtype=float)
+    impedance = np.asarray(impedance, dtype=float)
+    target = impedance[0] / math.sqrt(2.0)
+    below = np.nonzero(impedance < target)[0]
+    if len(frequencies) < 2 or not len(below) or below[0] == 0:
+        raise BlockError("the input impedance does not fall through its corner in the sweep")
+    index = below[0]
+    ratio = (target - impedance[index - 1]) / (impedance[index] - impedance[index - 1])
+    corner = math.exp(math.log(frequencies[index - 1])
+                      + ratio * (math.log(frequencies[index]) - math.log(frequencies[index - 1])))
+    return 1.0 / (2.0 * math.pi * corner)
+
+
+def integral(time, value, start, stop):
+    """Trapezoid integral of value from start to stop, both inside the record."""
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float)
+    if start < time[0] or stop > time[-1] or stop <= start:
+        raise BlockError(f"integral from {start} to {stop} s lies outside the record")
+    inner = (time > start) & (time < stop)
+    points = np.concatenate(([start], time[inner], [stop]))
+    values = np.interp(points, time, value)
+    return float(np.sum(0.5 * (values[1:] + values[:-1]) * np.diff(points)))
+
+
+def edge_charge(time, current, marks, moment):
+    """Charge an edge adds against an ideal step of the current at moment.
+
+    The settled currents before and after are means over whole ring cycles,
+    so the kick of each ring edge on its input cancels, and the charge is
+    taken from the last cycle mark before the edge to the first after it.
+    Returns the charge and the currents before and after.
+    """
+    marks = np.asarray(marks, dtype=float)
+    before = marks[marks <= moment - GUARD]
+    after = marks[marks >= moment + SETTLED]
+    if len(before) < CYCLES + 1 or len(after) < CYCLES + 1:
+        raise BlockError(f"too few ring cycles around the edge at {moment * 1e6:.3f} us")
+    start, stop = before[-1], after[0]
+    old = integral(time, current, before[-1 - CYCLES], start) / (start - before[-1 - CYCLES])
+    new = integral(time, current, stop, after[CYCLES]) / (after[CYCLES] - stop)
+    charge = integral(time, current, start, stop) - old * (moment - start) - new * (stop - moment)
+    return charge, old, new
+
+
+def commutation_delay(time, gate_a, gate_b, vdd, moment):
+    """Delay from moment to the midpoint of the two switch gates' crossings."""
+    crossings = []
+    for gate in (gate_a, gate_b):
+        found = counts.edges(time, gate, 0.5 * vdd)
+        near = found[(found > moment - 5e-9) & (found < moment + 30e-9)]
+        if len(near) != 1:
+            raise BlockError(f"a switch gate crosses {len(near)} times near the edge at {moment * 1e6:.3f} us")
+        crossings.append(near[0])
+    return 0.5 * (crossings[0] + crossings[1]) - moment
+
+
+#------------------------------------------------------------------------------
+# ring deck
+#------------------------------------------------------------------------------
+def ring_deck(session, levels):
+    bounds = level_schedule(levels)
+    wave = []
+    for index, ((start, stop), level) in enumerate(zip(bounds, levels)):
+        first = start + 1e-9 if index else 0.0
+        wave.append(f"{first:.6g} {level:.6g} {stop:.6g} {level:.6g}")
+    pwl = " ".join(wave)
+    stop = bounds[-1][1]
+    loads = "\n".join(
+        f"XL{ring.upper()}{tap}  osc{ring}{tap}  0  0  vload  vload  load{ring}{tap}  sky130_fd_sc_hd__inv_1\n"
+        f"CR{ring.upper()}{tap}  osc{ring}{tap}  0  40f"
+        for ring in "ab" for tap in range(3))
+    return f"""* ring : frequency points, input pole and current noise of rd_cco_pair
+{session.includes()}
+* supplies
+VDD    vdd    0  {session.vdd}
+VLOAD  vload  0  {session.vdd}
+
+* input currents, I0 at the operating point
+IINA   0  ia  dc 2u ac 1 pwl({pwl})
+RSA    ia  0  10meg  noisy=0
+CSA    ia  0  50f
+IINB   0  ib  dc 2u ac 1 pwl({pwl})
+RSB    ib  0  10meg  noisy=0
+CSB    ib  0  50f
+
+* oscillators, the logic's input inverters and routing
+XDUT   vdd 0 ia ib osca0 osca1 osca2 oscb0 oscb1 oscb2 rd_cco_pair
+{loads}
+{RING_START.format(prefix="xdut.")}
+
+.control
+set num_threads=1
+op
+set wr_singlescale
+set wr_vecnames
+ac dec 40 1e5 1e10
+let za = mag(v(ia))
+let zb = mag(v(ib))
+wrdata ring_ac.dat za zb
+
+* Each ring's input current noise, referred through its own input node. It
+* holds the input mirror and diode, not the switching stages' own noise.
+noise v(ia) IINA lin 1 40k 40k 1
+setplot noise1
+let ring_noise_a = inoise_spectrum
+echo "ring_noise_a = $&ring_noise_a"
+noise v(ib) IINB lin 1 40k 40k 1
+setplot noise2
+let ring_noise_b = inoise_spectrum
+echo "ring_noise_b = $&ring_noise_b"
+
+save osca0 osca1 osca2 oscb0 oscb1 oscb2
+tran 1n {stop:.6g} 0 1n
+let suma = v(osca0) + v(osca1) + v(osca2)
+let sumb = v(oscb0) + v(oscb1) + v(oscb2)
+wrdata ring.dat suma sumb
+.endc
+.end
+"""
+
+
+def ring(session, levels):
+    """Frequencies, time constants and current noise of both rings."""
+    log = session.run("ring", ring_deck(session, levels))
+    noise = figures(log, ["ring_noise_a", "ring_noise_b"], "ring deck")
+    impedance = read_columns(session.folder / "ring_ac.dat", ["frequency", "za", "zb"])
+    taus = [input_tau(impedance["frequency"], impedance[name]) for name in ("za", "zb")]
+    taps = read_columns(session.folder / "ring.dat", ["time", "suma", "sumb"])
+    result = {"levels": list(levels), "tau": taus, "noise": [noise["ring_noise_a"], noise["ring_noise_b"]]}
+    for name, column in (("a", "suma"), ("b", "sumb")):
+        _, edges = cycle_marks(taps["time"], taps[column], session.vdd)
+        result[name] = [frequency(edges, start + SETTLE, stop) for start, stop in level_schedule(levels)]
+    return result
+
+
+#------------------------------------------------------------------------------
+# chain deck
+#------------------------------------------------------------------------------
+def edge_times(cycle):
+    """Moments of the four commutations, with the transient's stop last."""
+    start = 0.3e-6 + START_CYCLES * cycle
+    spacing = GUARD + SETTLED + EDGE_CYCLES * cycle
+    return [start + index * spacing for index in range(len(EDGES) + 1)]
+
+
+def chain_deck(session, cycle):
+    times = edge_times(cycle)
+    moments = dict(zip(EDGES, times))
+    stop = times[-1]
+
+    def steps(rising, falling, start_high):
+        level, points = start_high, [f"0 {session.vdd if start_high else 0}"]
+        for moment in sorted(rising + falling):
+            new = moment in rising
+            points.append(f"{moment - 0.5e-9:.10g} {session.vdd if level else 0}")
+            points.append(f"{moment + 0.5e-9:.10g} {session.vdd if new else 0}")
+            level = new
+        return " ".join(points)
+
+    reference = steps([moments["ref_up"]], [moments["ref_down"]], False)
+    # SWAP comes from a kit inverter, so its source is inverted
+    swap = steps([moments["swap_down"]], [moments["swap_up"]], False)
+    loads = "\n".join(
+        f"XL{ring.upper()}{tap}  osc{ring}{tap}  0  0  vdd  vdd  load{ring}{tap}  sky130_fd_sc_hd__inv_1"
+        for ring in "ab" for tap in range(3))
+    return f"""* chain : transconductance, offset, edges and noise of the signal path
+{session.includes()}
+* supplies
+VDD    vdd    0  {session.vdd}
+VDDH   vddh   0  {{vheat}}
+
+* 5 uA reference with 10 Mohm and 1 pF source impedance
+VBREF  bref   0  {session.vdd}
+IBIAS  bref   ibias  5u
+RBIAS  ibias  0  10meg
+CBIAS  ibias  0  1p
+
+* thermopile, 2 x 10 kohm at 0.3 V, EMF as VIN
+VCM    cm     0      0.3
+VIN    emf    cm     dc 0  ac 1
+RSP    emf    inp    10k
+RSN    cm     inn    10k
+
+* references and controls, SEL and REF45 held low
+VREF0  ref0s  0  pwl({reference})
+RREF0  ref0s  ref0   100
+RREF45 0      ref45  100
+RSEL   0      sel    1k
+VSWAP  swaps  0  pwl({swap})
+RSWAP  swaps  swapn  100
+XSWAP  swapn  0  0  vdd  vdd  swap  sky130_fd_sc_hd__inv_1
+
+* signal path, rings loaded by the logic's input inverters
+XBIAS  vdd 0 ibias vbp vbpc vbn vbnc rd_bias
+XGM    vdd 0 inp inn vbp vbpc vbn vbnc outp outn rd_gm
+XDEMOD vdd 0 ref0 ref45 sel swap outp outn iad ibd rd_demod
+VSENSA iad    ia     0
+VSENSB ibd    ib     0
+XCCO   vdd 0 ia ib osca0 osca1 osca2 oscb0 oscb1 oscb2 rd_cco_pair
+{loads}
+{RING_START.format(prefix="xcco.")}
+
+* current into ring A less ring B, 1 V per uA
+HA     ida    0      VSENSA  1meg
+HB     idiff  ida    VSENSB  -1meg
+
+* heater switch on, with the bench heater
+VCLKH  clkh   0      {session.vdd}
+RCLKH  clkh   clk    100
+VHS    vddh   htop   0
+XRH    htop   heat   sky130_fd_pr__res_generic_po  w=2  l=41.5
+XHEAT  vddh 0 clk heat rd_heater
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+op
+let heater_mw = (v(htop) - v(heat)) * i(vhs) * 1e3
+echo "heater_mw = $&heater_mw"
+
+* SWAP is high and REF0 low, so OUTP feeds ring A
+ac lin 1 80k 80k
+let gm_us = mag(v(idiff))
+let gm_lag_deg = -ph(v(idiff)) * 180 / pi
+echo "gm_us = $&gm_us"
+echo "gm_lag_deg = $&gm_lag_deg"
+
+noise v(idiff) VIN lin 1 80k 80k 1
+setplot noise1
+let input_nv = inoise_spectrum * 1e9
+echo "input_nv = $&input_nv"
+
+save v(osca0) v(osca1) v(osca2) v(oscb0) v(oscb1) v(oscb2) v(xdemod.ga) v(xdemod.gb) i(vsensa) i(vsensb)
+tran 0.2n {stop:.6g} 0 2n
+let suma = v(osca0) + v(osca1) + v(osca2)
+let sumb = v(oscb0) + v(oscb1) + v(oscb2)
+let ia = i(vsensa)
+let ib = i(vsensb)
+let ga = v(xdemod.ga)
+let gb = v(xdemod.gb)
+wrdata chain.dat suma sumb ia ib ga gb
+.endc
+.end
+"""
+
+
+
+
+def chain(session, taus, cycle):
+    """Transconductance, offset, delays, injected charges and input noise."""
+    log = session.run("chain", chain_deck(session, cycle))
+    values = figures(log, ["heater_mw", "gm_us", "gm_lag_deg", "input_nv"], "chain deck")
+    data = read_columns(session.folder / "chain.dat", ["time", "suma", "sumb", "ia", "ib", "ga", "gb"])
+    time = data["time"]
+    marks = {ring: cycle_marks(time, data[f"sum{ring}"], session.vdd)[0] for ring in "ab"}
+
+    plus, minus, delays, charges = [], [], {}, {}
+    for edge, moment in zip(EDGES, edge_times(cycle)):
+        delay = commutation_delay(time, data["ga"], data["gb"], session.vdd, moment)
+        delays[edge] = delay
+        for ring in "ab":
+            charge, old, new = edge_charge(time, data[f"i{ring}"], marks[ring], moment)
+            # ring A is on OUTP while Q is 1
+            on_plus_before = edge.endswith("down") == (ring == "a")
+            (plus if on_plus_before else minus).append(old)
+            (minus if on_plus_before else plus).append(new)
+            tau = taus[0 if ring == "a" else 1]
+            # The ideal-step deficit of the delay and the ring's input pole is
+            # modelled apart, so only the rest counts as injected charge.
+            charges[f"{edge}_{ring}"] = charge + (new - old) * (delay + tau)
+
+    current_plus, current_minus = float(np.mean(plus)), float(np.mean(minus))
+    reference_delay = np.mean([delays[edge] for edge in EDGES if edge.startswith("ref")])
+    swap_delay = np.mean([delays[edge] for edge in EDGES if edge.startswith("swap")])
+    return {
+        "heater_mw": values["heater_mw"],
+        "gm_us": values["gm_us"],
+        "gm_lag_deg": values["gm_lag_deg"],
+        "input_nv": values["input_nv"],
+        "current_ua": 0.5e6 * (current_plus + current_minus),
+        "offset_ua": 1e6 * (current_plus - current_minus),
+        "reference_delay_ns": 1e9 * reference_delay,
+        "swap_delay_ns": 1e9 * swap_delay,
+        "charges": charges,
+    }
+
+
+#------------------------------------------------------------------------------
+# parameters
+#------------------------------------------------------------------------------
+def measure(session, levels=RING_LEVELS):
+    """Runs both decks and returns the model's parameters."""
+    rings = ring(session, levels)
+    nearest = int(np.argmin(np.abs(np.asarray(levels) - 2e-6)))
+    cycle = 1.0 / min(rings["a"][nearest], rings["b"][nearest])
+    path = chain(session, rings["tau"], cycle)
+    values = {
+        "corner": session.name,
+        "heater_mw": path["heater_mw"],
+        "gm_us": path["gm_us"],
+        "gm_lag_deg": path["gm_lag_deg"],
+        "input_nv": path["input_nv"],
+        "current_ua": path["current_ua"],
+        "offset_ua": path["offset_ua"],
+        "reference_delay_ns": path["reference_delay_ns"],
+        "swap_delay_ns": path["swap_delay_ns"],
+        "levels_ua": [1e6 * level for level in rings["levels"]],
+    }
+    for index, name in enumerate("ab"):
+        values[f"ring_{name}_mhz"] = [1e-6 * value for value in rings[name]]
+        values[f"ring_{name}_tau_ns"] = 1e9 * rings["tau"][index]
+        values[f"ring_{name}_noise_pa"] = 1e12 * rings["noise"][index]
+    for key, charge in path["charges"].items():
+        values[f"charge_{key}_fc"] = 1e15 * charge
+    parameters = model.Parameters.from_values(values)
+    model.write_parameters(parameters, session.folder / "model.par")
+    return parameters
