@@ -9,7 +9,7 @@ CONFIG    := signoff/ring_diffuse.toml
 CONFIGS   := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PYTHON    ?= python3
 
-.PHONY: all rtl layout snapshot test pytest signoff demo lock clean
+.PHONY: all rtl layout snapshot plots test pytest signoff demo lock clean
 
 all: rtl layout
 
@@ -40,6 +40,11 @@ build/layout/%.gds: layout/%.py layout/devices.py
 snapshot: build/layout/rd_cco_pair.gds build/layout/rd_gm.gds
 	klayout -zz -rd gds=build/layout/rd_cco_pair.gds -rd png=doc/rd_cco_pair_layout.png -r layout/snapshot.py
 	klayout -zz -rd gds=build/layout/rd_gm.gds -rd png=doc/rd_gm_layout.png -r layout/snapshot.py
+
+# datasheet plots from a whole run's build folder, also committed
+plots:
+	@test -n "$(RUN)" -a -n "$(NAME)" || { echo 'usage: make plots RUN=<build folder> NAME="<run name>"'; exit 1; }
+	$(PYTHON) doc/plots.py --run "$(NAME)" $(RUN)
 
 #------------------------------------------------------------------------------
 # checks

@@ -177,5 +177,16 @@ echo "frequencies of A in MHz: $&fa"
 echo "frequencies of B in MHz: $&fb"
 echo "edge intervals of A in s: $&da"
 echo "edge intervals of B in s: $&db"
+
+* current-to-frequency table for the datasheet
+set fiplot = $curplot
+setplot new
+let current_ua = {$fiplot}.iin
+let freq_a_mhz = {$fiplot}.fa
+let freq_b_mhz = {$fiplot}.fb
+setscale current_ua
+set wr_singlescale
+set wr_vecnames
+wrdata cco_frequency.dat freq_a_mhz freq_b_mhz
 .endc
 .end

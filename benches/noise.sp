@@ -77,5 +77,15 @@ noise v(idiff) VIN lin 1 80k 80k 1
 setplot noise1
 let input_nv_rthz = inoise_spectrum * 1e9
 print input_nv_rthz
+
+* density against frequency for the datasheet
+* The sweep leaves its integrated plot current, and its spectrum is the plot
+* made just before.
+noise v(idiff) VIN dec 10 100 10meg
+setplot previous
+let density_nv_rthz = inoise_spectrum * 1e9
+set wr_singlescale
+set wr_vecnames
+wrdata noise_density.dat density_nv_rthz
 .endc
 .end

@@ -32,8 +32,9 @@ is not built yet, the row says so, and the part is listed in signoff/pending.
        force during it.
      - tests/test_estimator.py (shifted record, BIT of another period, both
        refused); the loop bench refuses a record whose window gains do not
-       fit their references. The logic bench case near 22 deg waits for the
-       logic bench.
+       fit their references. The logic bench's case bits_alternate
+       (22.5 deg, benches/logic/rd_control_tb.sv) checks BIT, WORD and the
+       swap sign of every strobe against its reference model.
    * - DR2
      - A sinusoidal ETF was assumed. With square heating the REF0 gain at
        40 deg is 0.936 of the fundamental's and a sinusoidal inverse reads
@@ -64,8 +65,10 @@ is not built yet, the row says so, and the part is listed in signoff/pending.
      - high
      - Gray counters on both edges of every ring tap, captured on REF45's
        falling edge and used 1.56 us later.
-     - rtl/rd_control.sv. The mid-transition case of the logic bench and the
-       flow's slack rows wait for later work.
+     - The logic bench's case mid_transition places 24 ring edges within
+       3 ps of a REF45 fall and mixes old and new bus bits in the capture,
+       and the planted fault binary_count_bus (binary buses) is caught by it.
+       The flow's rows time each Gray bus to one tap period at 6.93 MHz.
    * - DR6
      - A per-period word was unwrapped in a window too narrow for G = 47 with
        3 sigma mismatch, costing 3.15 deg.
@@ -94,7 +97,8 @@ is not built yet, the row says so, and the part is listed in signoff/pending.
      - HOLD keeps SEL and BIT at 0 and clears S after each strobe. The first
        window after release starts from S = 0 with SWAP at 0.
      - openloop bench; the loop bench runs four HOLD windows before every
-       record. The logic bench's HOLD entry and exit wait for later work.
+       record. The logic bench's case hold_entry_exit checks HOLD entry and
+       release through the synchroniser, and reset_mid_window the restart.
    * - DR9
      - A record truncated by an even number of periods passed.
      - medium
@@ -202,7 +206,8 @@ the six findings with the fix taken and the test or run that covers each.
        HOLD swap pair at full width and subtracts it, with the swap sign, from
        every later window. Over an even record the subtractions sum to zero.
      - row oscillator_mismatch (30 fixed seeds); tests/test_control_cosim.py
-       with 25 and 70 counts of mismatch; a loop run at typical with ring
+       with 25 and 70 counts of mismatch; the logic bench's case
+       mismatch_70 with the faster ring at 6.93 MHz; a loop run at typical with ring
        A's three ramp capacitors 5 % larger (schematic rings, signoff sim
        loop in a patched copy) read +0.67 deg at 5 deg and +0.49 deg at
        40 deg, inside the 2 deg row.

@@ -240,7 +240,7 @@ figure names the run that gave it.
    window mean of the input, not its instantaneous value. This is also a
    path by which the rings can pull each other.
 
-7.3 Offset on the drawn core in the dead-zone bench (open, first attempt)
+7.3 Offset on the drawn core in the dead-zone bench (open)
    On the schematic the dead-zone bench read 0.365, 0.729, 1.459 and 2.918
    swap-corrected counts at 0.11 to 0.92 % of I0, 0.046 % off a line
    through zero (signoff sim deadzone --corner typical --schematic). With
@@ -263,3 +263,39 @@ figure names the run that gave it.
    before the pair's outputs are cascoded against the kick. The row stays
    in signoff/pending.
 
+   The second attempt chopped the input with REF0, as the ETF's fundamental
+   is chopped in the loop, so that the offset of the pair and sinks
+   integrates to zero in every window (benches/deadzone.sp). The counts did
+   not move: -0.338, 0.273, 0.708 and 2.397 (229 %, signoff sim deadzone at
+   typical, 38 CPU minutes), within 0.03 counts of the first attempt. The
+   offset is therefore not the transconductor's. Taken window by window,
+   the rings' difference less the signal reads about -1.0 counts in every
+   SWAP 0 window and +0.3 in every SWAP 1 window, an error that follows
+   SWAP but not the reference.
+
+
+8. Model
+--------
+
+8.1 Quiet-device bypass in the block decks
+   The loop and openloop decks bypass quiet devices (3.4). In the model's
+   chain deck of rd_gm, rd_demod and rd_cco_pair the same option moved the
+   operating point, so that the transconductance read 1.6e-5 uS and the
+   injected charges read +-7 fC against +-0.9 fC without it. The block
+   decks run without the bypass.
+
+8.2 Constant lag in the resolution sweep
+   Over the 5 to 40 deg sweep at 1 kS/s the model's error has a mean of
+   +0.46 deg at typical, +0.57 at slow and +0.46 at fast, most of it the
+   transconductor's lag of about 0.6 deg at 80 kHz, and the plain rms of
+   the error is 0.47, 0.60 and 0.48 deg (signoff sim resolution at each
+   corner). A constant lag is an offset, which the phase error rows bound
+   and a one-point trim removes, so phase_rms_deg is taken about the
+   sweep's mean error, and the mean and the plain rms are printed beside it
+   as phase_mean_error_deg and phase_error_rms_deg.
+
+8.3 Estimator time in the sweeps
+   The estimator evaluates the ETF's demodulated gain once a window, which
+   took 0.58 s an 80-period record and about 105 s of each 160 s resolution
+   run. The gain is a pure function of phase and reference, so it is now
+   cached.

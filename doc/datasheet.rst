@@ -1,0 +1,428 @@
+.. ---------------------------------------------------------------------------
+.. datasheet.rst : datasheet of the ring-diffuse phase readout
+.. ---------------------------------------------------------------------------
+
+ring-diffuse datasheet
+======================
+
+ring-diffuse reads the phase of an electrothermal filter (ETF) on a
+processor die, and is specified for 0.4 deg rms at 1 kS/s. The ETF heater
+is driven at 80 kHz and its thermopile gives 5 to 40 deg of phase at 2 mV.
+A phase-domain delta-sigma loop compares that phase with one of two
+references, at 0 and 45 deg, and integrates the difference as the phase of
+two current-controlled ring oscillators instead of on an op-amp. The IP is built in SKY130 from
+hand-written SPICE blocks and SystemVerilog control logic.
+
+1. Function
+-----------
+
+A PMOS differential pair with res_high_po degeneration (rd_gm) converts the
+thermopile voltage to current. Commutating switches in rd_demod demodulate
+that current by the reference that the last bit selected, and pass it to the
+two current-starved three-stage rings of rd_cco_pair, which never stop. The
+control logic rd_control counts both edges of every tap of both rings,
+decides one bit per heater period from the sign of the accumulated count
+difference, and swaps the rings every period so that their centre-frequency
+mismatch cancels. rd_bias derives every bias from the 5 uA reference and has
+its own start-up, and rd_heater drives the low side of the heater through a
+wide nfet_01v8 switch.
+
+The signal path is shown below, with the bench parts in brackets.
+
+::
+
+   CLK_HEAT -> rd_heater --HEAT--> [ETF: res_generic_po heater, thermal RC, thermopile 2 x 10 kohm]
+                                                       | INP, INN (2 mV, 0.3 V common mode)
+   IBIAS 5 uA -> rd_bias --VBP VBPC VBN VBNC--> rd_gm (lvt PMOS pair, res_high_po degeneration)
+                                                       | OUTP, OUTN
+   REF0, REF45 ------------------------------> rd_demod (reference select, swap, switches)
+                                                       | IA, IB
+                                                rd_cco_pair (two current-starved 3-stage rings)
+                                                       | OSCA0-2, OSCB0-2
+   CLK_HEAT, REF45 -------------------------> rd_control (SystemVerilog)
+                                                       -> SEL SWAP BIT WORD[5:0] STROBE
+
+A reference at angle t lags the heater clock by t + 90 deg, so REF0 lags it
+by 90 deg and REF45 by 135 deg, and bit 1 selects REF45 for the next period.
+The density of ones therefore rises monotonically with the ETF phase. Every
+heater period runs the sequence in the table below.
+
+=========================  ===================================================
+Instant                    Event
+=========================  ===================================================
+REF45 falling edge         all tap counters captured, SWAP toggles, the next
+                           count window starts
+CLK_HEAT rising edge       SEL takes the new bit, and BIT, WORD and STROBE
+                           are registered
+CLK_HEAT falling edge      STROBE falls
+=========================  ===================================================
+
+Both references are low from 45 deg before to 90 deg after the heater edge,
+so each window demodulates exactly one period of one reference. WORD is the
+swap-corrected state S modulo 64, and BIT is the decision taken from the
+same S (1 when S is positive).
+
+With HOLD asserted, SEL and BIT stay at 0 and S is cleared after each strobe,
+so WORD reports the count gain of every period against REF0. The ring
+mismatch is taken from the raw count differences of the HOLD swap pairs, in
+which the signal cancels, and is subtracted with the swap sign from every
+later window. After HOLD is released, S restarts from zero with SWAP at 0,
+so the first window of a conversion always runs on REF0.
+
+RST_N is released inside the logic on the second CLK_HEAT falling edge after
+it rises, and HOLD is taken through two REF45 falling flops that come out of
+reset asserted. The first window therefore starts at the REF45 falling edge
+after that release, and the first two windows after reset always run as a
+HOLD swap pair, which loads the mismatch register whatever HOLD is. A change
+of HOLD reaches the windows two periods after the REF45 falling edge that
+samples it.
+
+2. Ports
+--------
+
+2.1 Top cell
+~~~~~~~~~~~~
+
+The top cell ring_diffuse (spice/ring_diffuse.spice) has the ports below.
+
+=============  =========  ===================================================
+Port           Direction  Description
+=============  =========  ===================================================
+VDD, VSS       supply     core supply and ground
+VDDH           supply     heater supply
+IBIAS          input      5 uA reference current, sunk by rd_bias
+INP, INN       input      thermopile, 0.3 V common mode
+CLK_HEAT       input      80 kHz heater clock, 50 % duty
+HEAT           output     low side of the heater
+REF0           input      reference lagging CLK_HEAT by 90 deg
+REF45          input      reference lagging CLK_HEAT by 135 deg
+RST_N          input      reset, active low
+HOLD           input      open-loop mode, reference held at REF0
+BIT            output     bitstream, 1 selects REF45 for the next period
+WORD0-WORD5    output     state S modulo 64 at each strobe, WORD0 the LSB
+SWAP           output     ring swap of the running window
+STROBE         output     high from the CLK_HEAT rising edge that registers
+                          BIT and WORD to its falling edge
+=============  =========  ===================================================
+
+2.2 Conversion control
+~~~~~~~~~~~~~~~~~~~~~~
+
+rd_control (rtl/rd_control.sv) is instantiated through rd_control_io, which
+passes every signal between logic and transistors through one
+sky130_fd_sc_hd__inv_1. Its pins are listed below.
+
+=============  =========  ===================================================
+Pin            Direction  Description
+=============  =========  ===================================================
+clk_heat       input      heater clock, registers the decision
+ref45          input      REF45, its falling edge closes each count window
+osc_a[2:0]     input      the three taps of ring A
+osc_b[2:0]     input      the three taps of ring B
+rst_n          input      reset, active low
+hold           input      open-loop mode
+sel            output     reference select to rd_demod, 1 selects REF45
+swap           output     ring swap to rd_demod
+bit_out        output     decision, BIT at the top level
+word[5:0]      output     state S modulo 64
+strobe         output     word strobe
+=============  =========  ===================================================
+
+RST_N and HOLD are asynchronous to the logic's clocks and are synchronised
+inside rd_control before use. The tap counters are Gray coded, so only
+Gray-coded buses cross from the ring clocks to the 80 kHz clocks. The
+parameters are given in the table below.
+
+=============  =======  =====================================================
+Parameter      Value    Use
+=============  =======  =====================================================
+TAPS           3        taps a ring, each counted on both edges
+COUNT_WIDTH    10       bits of each tap counter
+STATE_WIDTH    12       bits of S and of the mismatch register
+=============  =======  =====================================================
+
+3. Operating conditions
+-----------------------
+
+The IP is specified over the conditions below. The signal and clock values
+are those of the bench, which feeds every input through a real source
+impedance.
+
+=============================  =======  =======  =======  =======  ===========================
+Parameter                      Min      Typ      Max      Unit     Bench source
+=============================  =======  =======  =======  =======  ===========================
+Supply VDD                     1.62     1.8      1.98     V
+Heater supply VDDH             1.62     1.8      1.98     V        follows VDD at each corner
+Temperature                    -40      27       125      C
+Reference current IBIAS                 5                 uA       10 Mohm and 1 pF
+CLK_HEAT frequency                      80                kHz      100 ohm, 1 ns edges
+ETF phase                      5                 40       deg
+ETF fundamental                         2                 mV       at the typical heater power
+Input common mode                       0.3               V
+Thermopile resistance                   2 x 10            kohm
+=============================  =======  =======  =======  =======  ===========================
+
+The heater is a 1 kohm res_generic_po resistor, which takes 3.03 mW with
+the switch on at the typical corner. The ETF amplitude follows the heater
+power at each corner, so it is below 2 mV at the slow corner.
+
+A row is judged at the three corners below unless it names one, and the
+input_noise row takes the slow corner at 125 C.
+
+=========  =======  =======  ========  ==================  ========
+Corner     Process  VDD (V)  Temp (C)  Resistors and caps  VDDH (V)
+=========  =======  =======  ========  ==================  ========
+typical    tt       1.8      27        nominal             1.8
+slow       ss       1.62     -40       high                1.62
+fast       ff       1.98     125       low                 1.98
+=========  =======  =======  ========  ==================  ========
+
+4. Performance
+--------------
+
+4.1 Specification rows
+~~~~~~~~~~~~~~~~~~~~~~
+
+The table below holds every row of the specification with its limit. Every
+figure comes from the .ci/run of commit d5d8fa2 in a clean clone, which ran
+``signoff run`` on the three configurations, and the run of commit fd60b65
+gave the same figures. Min and Max are the least and greatest figure over
+the corners and ETF phases that a row judges, and Typ is the typical
+corner's, the greater where two phases are judged. In the Source column,
+"core" means the blocks that the bench holds, on transistors, with rd_gm and
+rd_cco_pair simulated from their extracted layouts and every other block and
+kit cell from its schematic. "extracted" means rd_cco_pair alone from its
+extracted layout, loaded by kit inverters. A figure marked "to come" waits
+for a bench that is not yet in that run, and its row stands in
+signoff/pending.
+
+=============================  ==============  ========  ========  ========  =================  ======
+Row                            Limit           Min       Typ       Max       Source             Met
+=============================  ==============  ========  ========  ========  =================  ======
+phase_error_typical (typical)  +-2.0 deg       +0.51     +1.26     +1.26     core               yes
+phase_error                    +-4.0 deg       +0.16     +1.26     +1.26     core               yes
+supply_current (typical)       120 uA max      55.1      55.1      55.1      core               yes
+open_loop_counts               16 counts min   21.74     34.60     39.10     core               yes
+model_agreement                +-5 %           to come   to come   to come   model and core     to come
+oscillator_linearity_a         2 % max         0.07      0.21      0.38      extracted          yes
+oscillator_linearity_b         2 % max         0.17      0.35      0.46      extracted          yes
+input_noise (slow, 125 C)      30 nV/rtHz max  18.47               18.47     core               yes
+startup                        20 us max       10.77     10.88     11.16     core               yes
+phase_offset (3 sigma)         1.5 deg max     to come   to come   to come   model              to come
+resolution                     0.4 deg max     to come   to come   to come   model              to come
+density_monotonic              1 min           to come   to come   to come   model              to come
+logic_bench (typical)          0 failures max  to come   to come   to come   RTL                to come
+logic_reset (typical)          0 outputs max   to come   to come   to come   RTL, Icarus        to come
+setup_slack_slow               0 ns min        to come   to come   to come   routed logic       to come
+hold_slack_slow                0 ns min        to come   to come   to come   routed logic       to come
+setup_slack_fast               0 ns min        to come   to come   to come   routed logic       to come
+hold_slack_fast                0 ns min        to come   to come   to come   routed logic       to come
+route_violations               0 max           to come   to come   to come   routed logic       to come
+=============================  ==============  ========  ========  ========  =================  ======
+
+The phase error is read by the estimator from a 16-period record after four
+HOLD periods, at ETF phases of 5 and 40 deg. At the typical corner it is
++0.51 deg at 5 deg and +1.26 deg at 40 deg, at slow +0.16 and +1.26 deg, and
+at fast +1.06 and +0.80 deg. The supply current is the mean VDD current over
+the settled conversion without the heater and the 5 uA reference, and the
+loop runs read 52.0 uA at slow and 65.4 uA at fast, where no row judges it.
+The open-loop gain is the mean swap-signed count difference a period over
+16 HOLD periods at 40 deg, read from the rings' interpolated tap edges. The
+noise is estimated from .noise with the switches held, because ngspice has
+no periodic noise analysis.
+
+The stretch rows below gate nothing and are printed for information.
+
+=============================  ==============  ========  ========  ========  =================  ======
+Row                            Limit           Min       Typ       Max       Source             Met
+=============================  ==============  ========  ========  ========  =================  ======
+oscillator_linearity_fast_a    1 % max (fast)  0.07                0.07      extracted          yes
+oscillator_linearity_fast_b    1 % max (fast)  0.17                0.17      extracted          yes
+resolution_2k                  0.4 deg max     to come   to come   to come   model              to come
+=============================  ==============  ========  ========  ========  =================  ======
+
+4.2 Project rows
+~~~~~~~~~~~~~~~~
+
+The project adds the rows below, from the same run. The first seven are
+rows of signoff/ring_diffuse.toml, and the last two are the rows of the
+drawn cells' own configurations, which also end with zero DRC errors and an
+LVS match. The transconductance row simulates rd_gm from its extracted layout
+and the blocks around it from their schematics.
+
+=============================  ==============  ========  ========  ========  =================  ======
+Row                            Limit           Min       Typ       Max       Source             Met
+=============================  ==============  ========  ========  ========  =================  ======
+oscillator_range_a             2 % max         0.23      0.66      1.16      extracted          yes
+oscillator_range_b             2 % max         0.56      1.02      1.42      extracted          yes
+oscillator_input_tau_a         10 ns max       3.38      3.91      4.49      extracted          yes
+oscillator_input_tau_b         10 ns max       3.35      3.89      4.46      extracted          yes
+oscillator_mismatch (3 sigma)  40 % max                  23.8                extracted          yes
+demod_overlap                  0.2 ns min      0.55      0.68      0.97      core               yes
+oscillator_deadzone (typical)  20 % max                  226                 core               no
+transconductance (rd_gm)       240 uS min      254.6     316.4     333.5     extracted rd_gm    yes
+linearity_a (rd_cco_pair)      2 % max         0.07      0.21      0.37      extracted          yes
+=============================  ==============  ========  ========  ========  =================  ======
+
+The range rows hold each ring's linearity over 55 to 145 % of its centre
+current I0, the input range that the loop uses. The mismatch row draws 30
+fixed seeds at the typical corner, with a mean A to B difference of +0.14 %
+and a sigma of 7.90 %. The demodulator row is the shortest make-before-break
+overlap of the switch gates at 0.75 VDD, with rd_gm feeding and rd_cco_pair
+loading rd_demod.
+
+The dead-zone row is missed. On the drawn rings the swap-corrected count
+difference at 0.1 to 0.9 % of I0 is offset by a nearly constant -0.6 counts
+a window, which the bench does not yet separate from a pull between the
+rings (doc/failures.rst, 7.3). The row stands in signoff/pending.
+
+4.3 Characteristics
+~~~~~~~~~~~~~~~~~~~
+
+The block figures below have no limit of their own. They come from the cco
+bench on the extracted rd_cco_pair in the same run, and are given for ring A.
+Ring B's frequencies lie within 0.4 % of ring A's and its gain within 0.9 %.
+
+=================================  ========  ========  ========  ========
+Characteristic                     slow      typical   fast      Unit
+=================================  ========  ========  ========  ========
+Centre frequency at I0 = 2 uA      3.18      3.84      4.17      MHz
+Gain over 70 to 130 % of I0        1.50      1.89      2.09      MHz/uA
+Frequency at 145 % of I0           4.50      5.52      6.04      MHz
+Ring pair supply current at I0     5.1       6.7       13.4      uA
+=================================  ========  ========  ========  ========
+
+The highest ring frequency over the crossings of the specified ranges is
+6.93 MHz at ff, 1.62 V and 125 C (doc/crossings.rst), and the timing
+constraint of the logic's tap clocks must cover it.
+
+5. Plots
+--------
+
+The plots are generated by doc/plots.py from the run folders that signoff
+leaves, and each names its run and its netlists under the plot. Every
+corner that the run holds is drawn.
+
+The frequency of both rings against their input current is shown below, as
+the cco bench measures it on the extracted rd_cco_pair. The shaded range is
+the one that the linearity rows fit. Run: signoff sim of the cco bench at
+each corner on commit 5b65b87 with the table lines added (to come from the
+whole run).
+
+.. image:: cco_frequency.png
+
+The input-referred noise density of rd_gm and rd_bias is shown below, from
+the noise bench at the slow corner and 125 C. It is a .noise estimate with
+the switches held, and the row reads it at 80 kHz. Run: signoff sim of the
+noise bench at the slow corner and 125 C on commit 5b65b87 with the table
+lines added (to come from the whole run).
+
+.. image:: input_noise.png
+
+The density of ones and the phase error of the model over the 5 to 40 deg
+sweep of the resolution command will be shown here, with the density that
+the ETF gains D0 and D45 predict. Plots to come.
+
+6. Conversion record and estimator
+----------------------------------
+
+6.1 Record
+~~~~~~~~~~
+
+A conversion is read as a record, and ring_diffuse/estimator.py returns the
+ETF phase from it. A record holds the lines below, and text after # is a
+comment.
+
+===================  ========================================================
+Line                 Content
+===================  ========================================================
+periods N            declared number of strobes after HOLD is released,
+                     even
+hold W1 W2 ...       an even number of HOLD words taken just before
+                     release, SWAP 0 first
+k BIT WORD SWAP      one row a strobe, k from 1 to N, with the SWAP of the
+                     window that WORD closes
+===================  ========================================================
+
+The record below is the loop bench's at the typical corner and 40 deg, from
+the run of section 4. The estimator reads 41.26 deg from it.
+
+::
+
+   periods 16
+   hold 36 34
+   # strobe bit word swap
+     1 1 34 0
+     2 1 34 1
+     3 1 32 0
+     4 1 30 1
+     5 1 30 0
+     6 1 29 1
+     7 1 27 0
+     8 1 24 1
+     9 1 21 0
+    10 1 20 1
+    11 1 18 0
+    12 1 17 1
+    13 1 14 0
+    14 1 13 1
+    15 1 13 0
+    16 1 13 1
+
+6.2 Estimate
+~~~~~~~~~~~~
+
+Each WORD is unwrapped into 1 to 64 when its BIT is 1 and into -63 to 0
+when it is 0, which gives S itself as long as S stays within that range.
+HOLD words span more than 64 values over phase, gain and mismatch, so each
+is unwrapped about the record's own REF0 gain of the same SWAP sign. Window
+1 always runs on REF0 with SWAP 0 and gives that centre.
+
+Window k runs on the reference that BIT k-1 selected. The count scale and
+the residual mismatch come from a least-squares fit of every window's gain,
+the HOLD words included, as the scale times D0(p) or D45(p) plus or minus
+the mismatch with the SWAP sign. D0 and D45 are the demodulated gains of the
+square-driven ETF with its odd harmonics to the 15th (ring_diffuse/etf.py).
+Over an even record the mismatch cancels, and the phase p solves
+
+::
+
+   n0 D0(p) + n1 D45(p) = S_N / scale
+
+where n0 and n1 count the REF0 and REF45 windows and S_N is the final
+residue. The root nearest the phase that the density of ones alone gives is
+taken, from 0.25 to 60 deg.
+
+6.3 Refused records
+~~~~~~~~~~~~~~~~~~~
+
+The estimator returns no phase for the records below, and says why.
+
+==================================================  =========================
+Record                                              Cause
+==================================================  =========================
+missing, unreadable line, no periods or hold line   not a record
+strobes out of sequence, or SWAP not toggling       rows lost or repeated
+declared period count odd or not positive           mismatch would not cancel
+BIT, WORD or SWAP count other than declared         truncated record
+HOLD words not a positive even number               no whole swap pair
+BIT other than 0 or 1, WORD outside 0 to 63         not a word of rd_control
+first SWAP at 1                                     not started at release
+no REF45 window                                     phase below the range
+scale and mismatch not separable                    windows too alike
+no phase from 0.25 to 60 deg fits                   outside the range
+a window gain over 10 counts from expected          BIT and WORD from
+                                                    different periods
+==================================================  =========================
+
+The estimator cannot see the fractional ring phase at each capture. When a
+ring advances by exactly a whole number of counts over a swap pair, every
+capture leaves the same fraction, and at 5 deg a 16-period record reads
+1.7 deg low. That case is kept as a listed miss in tests/test_estimator.py.
+
+7. Later work
+-------------
+
+A single-point trim of the phase offset and the conversion from phase to
+temperature are not part of this IP yet. The phase that the estimator
+returns is untrimmed, and no temperature is reported.
