@@ -25,17 +25,23 @@ CBIAS  ibias  0      1p
 *------------------------------------------------------------------------------
 * 7.5, 15, 30 and 60 uV, about 0.1, 0.2, 0.4 and 0.9 % of I0 with a Gm
 * near 300 uS. Each level holds a window with SWAP 0 and one with SWAP 1,
-* and changes 0.25 us after the last of them.
+* and changes 0.25 us after the last of them. The input is chopped with
+* REF0, as the ETF's fundamental is in the loop, so the offset of the pair
+* and sinks integrates to zero over each window instead of adding to the
+* level.
+VLEVEL level  0      pwl(0 7.5u  26.75u 7.5u  26.751u 15u  52.75u 15u  52.751u 30u  78.75u 30u  78.751u 60u)
 VCM    cm     0      0.3
-VIN    inps   cm     pwl(0 7.5u  26.75u 7.5u  26.751u 15u  52.75u 15u  52.751u 30u  78.75u 30u  78.751u 60u)
+BIN    inps   cm     v = v(level) * (2 * v(ref0s) / {vdd} - 1)
 RSP    inps   inp    10k
 RSN    cm     inn    10k
 
 *------------------------------------------------------------------------------
 * reference, select and swap
 *------------------------------------------------------------------------------
-* REF0 held high and SEL low pass OUTP to ring A while SWAP is 0.
-RREF0  vdd    ref0   1k
+* REF0 is high over the first half of every window and low over the second,
+* and SEL low passes OUTP to ring A while REF0 is high and SWAP is 0.
+VREF0  ref0s  0      pulse(0 {vdd} 1u 1n 1n 6.249u 13u)
+RREF0  ref0s  ref0   100
 RREF45 0      ref45  1k
 RSEL   0      sel    1k
 
@@ -81,12 +87,14 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option numdgt=12
-save vdd inp inn swap osca0 osca1 osca2 oscb0 oscb1 oscb2 i(vsensa) i(vsensb)
+save vdd inp inn ref0 swap osca0 osca1 osca2 oscb0 oscb1 oscb2 i(vsensa) i(vsensb)
 tran 2n 104.7u 0 2n
 
 let suma = v(osca0) + v(osca1) + v(osca2)
 let sumb = v(oscb0) + v(oscb1) + v(oscb2)
-let vin = v(inp) - v(inn)
+* input demodulated by REF0, as the switches demodulate the current
+let chop = 2 * v(ref0) / v(vdd) - 1
+let vin = (v(inp) - v(inn)) * chop
 let idiff = i(vsensa) - i(vsensb)
 wrdata deadzone.dat suma sumb v(swap) vin idiff v(vdd)
 .endc
