@@ -36,6 +36,7 @@ EDGES = model.EDGE_NAMES  # SWAP falls, REF0 rises and falls, SWAP rises
 GUARD = 30e-9             # s, ahead of an edge, where the current is still the old one
 SETTLED = 150e-9          # s, after an edge, by which the new current has settled
 CYCLES = 1                # whole ring cycles for each settled current
+SLOW_MARGIN = 1.2         # on the slowest cycle, when the chain deck runs again
 
 # ring start, one stage of each ring held low for the operating point
 RING_START = ".ic v({prefix}n0a)=0 v({prefix}n0b)=0"
@@ -43,6 +44,10 @@ RING_START = ".ic v({prefix}n0a)=0 v({prefix}n0b)=0"
 
 class BlockError(RuntimeError):
     """A block simulation that failed or can't be read."""
+
+
+class ShortCycles(BlockError):
+    """Too few ring cycles between the chain deck's edges."""
 
 
 #------------------------------------------------------------------------------
@@ -213,7 +218,7 @@ def edge_charge(time, current, marks, moment):
     before = marks[marks <= moment - GUARD]
     after = marks[marks >= moment + SETTLED]
     if len(before) < CYCLES + 1 or len(after) < CYCLES + 1:
-        raise BlockError(f"too few ring cycles around the edge at {moment * 1e6:.3f} us")
+        raise ShortCycles(f"too few ring cycles around the edge at {moment * 1e6:.3f} us")
     start, stop = before[-1], after[0]
     old = integral(time, current, before[-1 - CYCLES], start) / (start - before[-1 - CYCLES])
     new = integral(time, current, stop, after[CYCLES]) / (after[CYCLES] - stop)
@@ -427,7 +432,26 @@ wrdata chain.dat suma sumb ia ib ga gb
 
 
 def chain(session, taus, cycle):
-    """Transconductance, offset, delays, injected charges and input noise."""
+    """Transconductance, offset, delays, injected charges and input noise.
+
+    The edges are spaced by the ring deck's cycle at I0. A mismatch sample
+    can move the rings' centre current far from I0 in the chain, so when a
+    ring runs too slowly for that spacing the deck is run once more with the
+    slowest cycle it showed.
+    """
+    try:
+        return chain_run(session, taus, cycle)
+    except ShortCycles:
+        data = read_columns(session.folder / "chain.dat", ["time", "suma", "sumb"])
+        slowest = max(float(np.median(np.diff(cycle_marks(data["time"], data[f"sum{ring}"],
+                                                          session.vdd)[0])))
+                      for ring in "ab")
+        if not slowest > cycle:
+            raise
+        return chain_run(session, taus, SLOW_MARGIN * slowest)
+
+
+def chain_run(session, taus, cycle):
     log = session.run("chain", chain_deck(session, cycle))
     values = figures(log, ["heater_mw", "gm_us", "gm_lag_deg", "input_nv"], "chain deck")
     data = read_columns(session.folder / "chain.dat", ["time", "suma", "sumb", "ia", "ib", "ga", "gb"])

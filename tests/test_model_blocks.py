@@ -90,6 +90,47 @@ def test_edge_charge_needs_cycles_on_both_sides():
         blocks.edge_charge(time, value, marks[marks < MOMENT + 0.3e-6], MOMENT)
 
 
+class ChainSession:
+    def __init__(self, folder):
+        self.folder = folder
+        self.vdd = VDD
+
+
+def write_chain(folder, frequency_a, frequency_b):
+    time, suma = taps(frequency_a, 6e-6)
+    _, sumb = taps(frequency_b, 6e-6, start_phase=0.3)
+    lines = ["time suma sumb"] + [f"{t:.6e} {a:.3f} {b:.3f}" for t, a, b in zip(time, suma, sumb)]
+    (folder / "chain.dat").write_text("\n".join(lines) + "\n")
+
+
+def test_slow_chain_runs_again_on_its_slowest_cycle(tmp_path, monkeypatch):
+    # ring B at 1.6 MHz against a spacing taken from 3.8 MHz
+    write_chain(tmp_path, 2.0e6, 1.6e6)
+    cycles = []
+
+    def run(session, taus, cycle):
+        cycles.append(cycle)
+        if len(cycles) == 1:
+            raise blocks.ShortCycles("too few ring cycles")
+        return {"cycle": cycle}
+
+    monkeypatch.setattr(blocks, "chain_run", run)
+    result = blocks.chain(ChainSession(tmp_path), [4e-9, 4e-9], 1 / 3.8e6)
+    assert cycles[0] == pytest.approx(1 / 3.8e6)
+    assert result["cycle"] == pytest.approx(blocks.SLOW_MARGIN / 1.6e6, rel=1e-3)
+
+
+def test_chain_that_is_short_twice_is_refused(tmp_path, monkeypatch):
+    write_chain(tmp_path, 2.0e6, 1.6e6)
+
+    def run(session, taus, cycle):
+        raise blocks.ShortCycles("too few ring cycles")
+
+    monkeypatch.setattr(blocks, "chain_run", run)
+    with pytest.raises(BlockError):
+        blocks.chain(ChainSession(tmp_path), [4e-9, 4e-9], 1 / 3.8e6)
+
+
 def test_commutation_delay_is_the_gates_midpoint():
     time = np.arange(0.0, 100e-9, 0.01e-9)
     rising = np.clip((time - 51e-9) / 0.2e-9, -0.5, 0.5) * VDD + 0.5 * VDD
