@@ -271,10 +271,15 @@ and a sigma of 7.90 %. The demodulator row is the shortest make-before-break
 overlap of the switch gates at 0.75 VDD, with rd_gm feeding and rd_cco_pair
 loading rd_demod.
 
-The dead-zone row is missed. On the drawn rings the swap-corrected count
-difference at 0.1 to 0.9 % of I0 is offset by a nearly constant -0.6 counts
-a window, which the bench does not yet separate from a pull between the
-rings (doc/failures.rst, 7.3). The row stands in signoff/pending.
+The dead-zone row is missed. On the drawn ring pair the swap-corrected
+count difference at 0.1 to 0.9 % of I0 lies about 0.6 counts a window below
+the line, because the extracted coupling of 0.05 to 0.18 fF between one
+ring's taps and the other ring's input pulls the rings together while they
+run at one frequency. With the ring pair from its schematic the row reads
+1.8 % (doc/failures.rst, 7.3). In the loop the rings' mismatch and the
+signal usually keep their frequencies apart, but a part whose rings happen
+to match closely will see the pull, so the ring pair must be redrawn with
+the rings shielded from each other. The row stands in signoff/pending.
 
 4.3 Characteristics
 ~~~~~~~~~~~~~~~~~~~

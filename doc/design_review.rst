@@ -42,8 +42,9 @@ is not built yet, the row says so, and the part is listed in signoff/pending.
      - high
      - D0(p) and D45(p) with odd harmonics to the 15th (ring_diffuse/etf.py),
        used by the estimator and the test records.
-     - tests/test_estimator.py at 5 and 40 deg on records of the harmonic ETF.
-       The model agreement row waits for the model.
+     - tests/test_estimator.py at 5 and 40 deg on records of the harmonic ETF;
+       row model_agreement (the model's open-loop gain, built on the same
+       harmonics, against the transistors' at every corner).
    * - DR3
      - Standard pfet_01v8 leaves the cascoded tail 0.2 V at 1.62 V, and lvt
        with its well on its sources leaves the pair 30 mV.
@@ -51,8 +52,9 @@ is not built yet, the row says so, and the part is listed in signoff/pending.
      - pfet_01v8_lvt pair with its well on VDD.
      - noise bench prints pair_vsd_v, tail_vsd_v and sink_vsd_v. Its row
        runs at the slow corner, 125 C, alone; signoff sim runs at typical and
-       fast, 125 C, gave 0.25 and 0.23 V of pair VSD. The crossing runs wait
-       for the corner closure.
+       fast, 125 C, gave 0.25 and 0.23 V of pair VSD. The crossing runs of
+       doc/crossings.rst gave 0.191 V at ff, 1.62 V and 125 C, where no row
+       is missed.
    * - DR4
      - The noise bench would have measured the thermopile's 2 x 10 kohm.
      - medium-high
@@ -88,8 +90,10 @@ is not built yet, the row says so, and the part is listed in signoff/pending.
        +0.44 deg without it (signoff sim loop in patched copies). The shifts
        of -0.72 and +0.27 deg exceed the plan's 0.2 deg, but a single
        16-period record also carries the capture quantisation of DR17, so
-       they bound the offset term rather than measure it. The model's term
-       waits for the model.
+       they bound the offset term rather than measure it. The model takes X,
+       each ring's input time constant and the swap delay from its block
+       runs (tests/test_model.py checks the swap-edge term 2 X tau Kcco),
+       and row phase_offset holds the result over 30 mismatch samples.
    * - DR8
      - HOLD left the decision running, so words were unwrapped in the wrong
        window and the loop gave ones for 260 periods after release.
@@ -139,8 +143,10 @@ is not built yet, the row says so, and the part is listed in signoff/pending.
        oscillator's edges are counted in the test records.
      - tests/test_estimator.py at 22.5 deg with 16 counts of mismatch and at
        a whole-number advance. At 5 deg with exactly 300 counts a window the
-       estimate reads 1.7 deg low, which stays a listed miss. The resolution
-       row waits for the model.
+       estimate reads 1.7 deg low, which stays a listed miss. Rows
+       resolution and density_monotonic run the model, which counts each
+       ring's edges, over 5 to 40 deg with eight ring-frequency shifts of
+       1/16 count a window.
 
 2. Second review
 ----------------
@@ -159,10 +165,13 @@ A second reading of the plan against the specification gave two more cases.
      - The offset row's model has no input for switch charge injection or for
        the pair and sink offset X, so 2 deg of demodulator offset at 3 sigma
        would pass with every row green.
-     - Not built yet. The offset command must take X and the net injected
-       charge per reference and swap edge, measured for each mismatch sample
-       on rd_gm and rd_demod loaded by rd_cco_pair.
-     - signoff/pending row of phase_offset.
+     - Fixed. The offset command measures X and the net charge injected
+       into each ring at each kind of commutation for every mismatch sample,
+       on rd_gm and rd_demod loaded by rd_cco_pair, and runs the model with
+       them. The injected charges read about +-0.9 fC, at the chain deck's
+       own floor.
+     - row phase_offset (30 fixed seeds); tests/test_model.py (charge lands
+       in its own window and ring).
    * - 2
      - At 40 deg with 0.5 deg of lag, a 16-period record can hold no REF0
        window after the first, so every observed gain is scale x D45(p) and
@@ -231,8 +240,8 @@ the six findings with the fix taken and the test or run that covers each.
        it.
      - openloop bench at every corner (ring_diffuse/counts.py,
        tests/test_counts.py); tests/test_estimator.py sweeps the window
-       count's fraction at G = 16 and 33. The model agreement row waits for
-       the model.
+       count's fraction at G = 16 and 33; row model_agreement at every
+       corner, both gains read as fractional counts.
    * - DR18
      - Signal and chopped ETF DC alone take 29 to 34 % of the rings' input
        range.
@@ -248,6 +257,9 @@ the six findings with the fix taken and the test or run that covers each.
      - The rings are interleaved with grounded tap columns and metal shields
        at every boundary between A and B (layout/rd_cco_pair.py).
      - row oscillator_deadzone on the drawn core at typical. It is missed,
-       226 % against 20 %, from a nearly constant offset of -0.6 counts a
-       window that the bench does not yet separate from a pull between the
-       rings (doc/failures.rst, 7.3), and stays in signoff/pending.
+       225.5 % at best against 20 % after three attempts. With only the
+       transconductor drawn it reads 1.8 %, and with only the ring pair
+       drawn 220.7 %, so the extracted coupling of 0.05 to 0.18 fF between
+       one ring's taps and the other's input pulls the rings while they run
+       at one frequency (doc/failures.rst, 7.3). The fix is a redrawn ring
+       pair, and the row stays in signoff/pending.

@@ -273,6 +273,27 @@ figure names the run that gave it.
    SWAP 0 window and +0.3 in every SWAP 1 window, an error that follows
    SWAP but not the reference.
 
+   The third attempt tightened the solver and then split the drawn core.
+   At reltol=1e-6 the figure read 225.5 % (counts -0.328, 0.258, 0.717 and
+   2.396; 78 CPU minutes), so the solver's floor is not the cause, and the
+   deck stays at 1e-5. With rd_gm drawn and the ring pair from its
+   schematic the row read 1.8 %, and with the ring pair drawn and rd_gm
+   from its schematic 220.7 % (signoff sim deadzone at typical in
+   configurations with one layout key each). The drawn ring pair alone
+   carries the error. Its extraction couples each ring's input and taps to
+   the other ring by 0.05 to 0.18 fF a net pair (IA to OSCB0 0.10 fF, IB to
+   OSCA1 0.10 fF, OSCA0 to OSCB0 0.16 fF, 1.5 fF in all). A 1.8 V tap edge
+   through 0.1 fF puts 0.18 fC on the other ring's input, which with a Kcco
+   of 1.89 MHz/uA moves that ring by about 2e-3 counts. While the rings run
+   at nearly one frequency these kicks land at nearly the same phase, and
+   300 of them a window add to about 0.6 counts, the size of the error. This
+   is the pull between the rings that DR19 feared, coherent only when the
+   rings' difference is near zero, as it is in this bench without mismatch.
+   The fix belongs to the ring pair's layout (the input nets and the taps of
+   each ring shielded from the other ring to well under 0.01 fF), followed by
+   a new extraction and the whole run, which did not fit this run's time.
+   The row stays in signoff/pending with 225.5 % as its best figure.
+
 
 8. Model
 --------
@@ -299,3 +320,28 @@ figure names the run that gave it.
    took 0.58 s an 80-period record and about 105 s of each 160 s resolution
    run. The gain is a pure function of phase and reference, so it is now
    cached.
+
+8.4 Ring centre current under mismatch (open)
+   The offset command measures each mismatch sample's chain of rd_bias,
+   rd_gm, rd_demod and rd_cco_pair. In the whole .ci/run of commit 4fe78f3
+   the rings' centre current read 1.82 uA mean with a sigma of 0.54 uA
+   (1.09 to 3.09 uA over 29 samples) against 1.92 uA without mismatch, and
+   the pair and sink offset X a sigma of 0.19 uA. The centre current is the
+   difference of a 22 uA pair half and a 20 uA sink, so a mismatch of a
+   few percent between the tail's and the sinks' mirror chains moves it by
+   tens of percent. In sample 22 the rings ran near 1.7 MHz in
+   the chain deck, too slowly for the edge spacing taken from the ring deck
+   at 2 uA, and the command refused the sample, so the row had no figure.
+   The chain deck now runs a second time with the slowest cycle it showed.
+   With it, signoff sim offset over the 30 samples read sample 22 at
+   0.83 uA and all 30 at 1.79 uA mean with a sigma of 0.56 uA (0.83 to
+   3.09 uA), and gave the row 0.644 deg (mean 0.476, sigma 0.056 deg).
+   The design itself is still open. At the low end the signal's +-30 % of
+   I0 takes the rings to about half their centre current, outside the range
+   over which the ring deck fits f(I), so the model's figure for such a
+   sample is an extrapolation. At the high end a ring at 145 % of a 3.1 uA
+   centre would pass the 6.93 MHz that the logic's tap clocks are timed
+   for. The fix is to set the rings' centre current by a loop or by a sink
+   that copies the pair's own tail, so that it no longer rests on the match
+   of two mirror chains. The item ring_current_mismatch stays in
+   signoff/pending.
