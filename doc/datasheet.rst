@@ -184,52 +184,68 @@ fast       ff       1.98     125       low                 1.98
 ~~~~~~~~~~~~~~~~~~~~~~
 
 The table below holds every row of the specification with its limit. Every
-figure comes from the .ci/run of commit d5d8fa2 in a clean clone, which ran
-``signoff run`` on the three configurations, and the run of commit fd60b65
-gave the same figures. Min and Max are the least and greatest figure over
+figure comes from the .ci/run of commit @RUN@ in a clean clone, which ran
+``signoff run`` on the three configurations. Min and Max are the least and greatest figure over
 the corners and ETF phases that a row judges, and Typ is the typical
 corner's, the greater where two phases are judged. In the Source column,
 "core" means the blocks that the bench holds, on transistors, with rd_gm and
 rd_cco_pair simulated from their extracted layouts and every other block and
 kit cell from its schematic. "extracted" means rd_cco_pair alone from its
-extracted layout, loaded by kit inverters. A figure marked "to come" waits
-for a bench that is not yet in that run, and its row stands in
-signoff/pending.
+extracted layout, loaded by kit inverters. "model" means the numpy model
+with parameters from the block runs that its command makes at that corner,
+on the same netlists as "core", and "RTL" and "routed logic" mean rd_control
+in its logic bench and reset test and after the OpenROAD flow.
 
 =============================  ==============  ========  ========  ========  =================  ======
 Row                            Limit           Min       Typ       Max       Source             Met
 =============================  ==============  ========  ========  ========  =================  ======
-phase_error_typical (typical)  +-2.0 deg       +0.51     +1.26     +1.26     core               yes
-phase_error                    +-4.0 deg       +0.16     +1.26     +1.26     core               yes
+phase_error_typical (typical)  +-2.0 deg       +0.51     +0.64     +0.64     core               yes
+phase_error                    +-4.0 deg       +0.51     +0.64     +1.06     core               yes
 supply_current (typical)       120 uA max      55.1      55.1      55.1      core               yes
-open_loop_counts               16 counts min   21.74     34.60     39.10     core               yes
-model_agreement                +-5 %           to come   to come   to come   model and core     to come
+open_loop_counts               16 counts min   21.94     34.66     39.00     core               yes
+model_agreement                +-5 %           -2.66     -2.66     -2.35     model and core     yes
 oscillator_linearity_a         2 % max         0.07      0.21      0.38      extracted          yes
 oscillator_linearity_b         2 % max         0.17      0.35      0.46      extracted          yes
 input_noise (slow, 125 C)      30 nV/rtHz max  18.47               18.47     core               yes
 startup                        20 us max       10.77     10.88     11.16     core               yes
-phase_offset (3 sigma)         1.5 deg max     to come   to come   to come   model              to come
-resolution                     0.4 deg max     to come   to come   to come   model              to come
-density_monotonic              1 min           to come   to come   to come   model              to come
-logic_bench (typical)          0 failures max  to come   to come   to come   RTL                to come
-logic_reset (typical)          0 outputs max   to come   to come   to come   RTL, Icarus        to come
-setup_slack_slow               0 ns min        to come   to come   to come   routed logic       to come
-hold_slack_slow                0 ns min        to come   to come   to come   routed logic       to come
-setup_slack_fast               0 ns min        to come   to come   to come   routed logic       to come
-hold_slack_fast                0 ns min        to come   to come   to come   routed logic       to come
-route_violations               0 max           to come   to come   to come   routed logic       to come
+phase_offset (3 sigma)         1.5 deg max               0.644               model              yes
+resolution                     0.4 deg max     0.106     0.120     0.182     model              yes
+density_monotonic              1 min           1         1         1         model              yes
+logic_bench (typical)          0 failures max            0                   RTL                yes
+logic_reset (typical)          0 outputs max             0                   RTL, Icarus        yes
+setup_slack_slow               0 ns min                  2.50                routed logic       yes
+hold_slack_slow                0 ns min                  0.251               routed logic       yes
+setup_slack_fast               0 ns min                  4.10                routed logic       yes
+hold_slack_fast                0 ns min                  0.149               routed logic       yes
+route_violations               0 max                     0                   routed logic       yes
 =============================  ==============  ========  ========  ========  =================  ======
 
 The phase error is read by the estimator from a 16-period record after four
 HOLD periods, at ETF phases of 5 and 40 deg. At the typical corner it is
-+0.51 deg at 5 deg and +1.26 deg at 40 deg, at slow +0.16 and +1.26 deg, and
-at fast +1.06 and +0.80 deg. The supply current is the mean VDD current over
++0.51 deg at 5 deg and +0.64 deg at 40 deg, at slow +1.06 and +0.81 deg, and
+at fast +0.53 and +0.73 deg. The supply current is the mean VDD current over
 the settled conversion without the heater and the 5 uA reference, and the
 loop runs read 52.0 uA at slow and 65.4 uA at fast, where no row judges it.
 The open-loop gain is the mean swap-signed count difference a period over
 16 HOLD periods at 40 deg, read from the rings' interpolated tap edges. The
 noise is estimated from .noise with the switches held, because ngspice has
 no periodic noise analysis.
+
+The model agreement row compares the model's open-loop gain over the same
+16 HOLD periods with the transistors' in the same command run. The model
+reads 21.42, 33.74 and 38.02 counts against 21.94, 34.66 and 39.00 at slow,
+typical and fast. The phase offset is the model's mean error at 20 deg over
+eight conversions of 80 periods for each of 30 fixed mismatch samples at
+the typical corner, with the sample's pair and sink offset, injected charges,
+switch delays and ring curves from its own block runs, and the row holds the
+mean plus three sigma. The resolution is the spread of the model's error
+about its mean over 5 to 40 deg in 2.5 deg steps, each phase with eight
+ring-frequency shifts of 1/16 count a window so that the coherent capture
+quantisation is inside the sweep, with noise and ring jitter as seeded
+sequences sized from .noise. The mean error is 0.46 deg at typical, 0.57 at
+slow and 0.46 at fast, mostly the transconductor's lag at 80 kHz, which a
+one-point trim removes, and the plain rms of the error is 0.47, 0.60 and
+0.47 deg.
 
 The stretch rows below gate nothing and are printed for information.
 
@@ -238,7 +254,7 @@ Row                            Limit           Min       Typ       Max       Sou
 =============================  ==============  ========  ========  ========  =================  ======
 oscillator_linearity_fast_a    1 % max (fast)  0.07                0.07      extracted          yes
 oscillator_linearity_fast_b    1 % max (fast)  0.17                0.17      extracted          yes
-resolution_2k                  0.4 deg max     to come   to come   to come   model              to come
+resolution_2k                  0.4 deg max     0.160     0.171     0.276     model              yes
 =============================  ==============  ========  ========  ========  =================  ======
 
 4.2 Project rows
@@ -259,7 +275,7 @@ oscillator_input_tau_a         10 ns max       3.38      3.91      4.49      ext
 oscillator_input_tau_b         10 ns max       3.35      3.89      4.46      extracted          yes
 oscillator_mismatch (3 sigma)  40 % max                  23.8                extracted          yes
 demod_overlap                  0.2 ns min      0.55      0.68      0.97      core               yes
-oscillator_deadzone (typical)  20 % max                  226                 core               no
+oscillator_deadzone (typical)  20 % max                  229                 core               no
 transconductance (rd_gm)       240 uS min      254.6     316.4     333.5     extracted rd_gm    yes
 linearity_a (rd_cco_pair)      2 % max         0.07      0.21      0.37      extracted          yes
 =============================  ==============  ========  ========  ========  =================  ======
@@ -280,6 +296,15 @@ run at one frequency. With the ring pair from its schematic the row reads
 signal usually keep their frequencies apart, but a part whose rings happen
 to match closely will see the pull, so the ring pair must be redrawn with
 the rings shielded from each other. The row stands in signoff/pending.
+
+The offset command also measures the rings' centre current in the chain of
+rd_bias, rd_gm, rd_demod and rd_cco_pair for each mismatch sample. Over its
+30 samples it read 1.79 uA mean with a sigma of 0.56 uA (0.83 to 3.09 uA),
+against 1.92 uA without mismatch, because the current is the difference of
+a 22 uA pair half and a 20 uA sink. At the low end the signal takes the rings
+outside the range over which the model's ring curves are fitted, and at the
+high end a ring at 145 % of its centre current would pass the 6.93 MHz at
+which the logic is timed. This is open (doc/failures.rst, 8.4).
 
 4.3 Characteristics
 ~~~~~~~~~~~~~~~~~~~
@@ -304,29 +329,38 @@ constraint of the logic's tap clocks must cover it.
 5. Plots
 --------
 
-The plots are generated by doc/plots.py from the run folders that signoff
-leaves, and each names its run and its netlists under the plot. Every
+The plots are generated by doc/plots.py (``make plots``) from the run
+folders that signoff leaves, and each names its run and its netlists under
+the plot. The cco, noise and resolution runs of that .ci/run are the same
+code as those of the run in section 4. Every
 corner that the run holds is drawn.
 
 The frequency of both rings against their input current is shown below, as
 the cco bench measures it on the extracted rd_cco_pair. The shaded range is
-the one that the linearity rows fit. Run: signoff sim of the cco bench at
-each corner on commit 5b65b87 with the table lines added (to come from the
-whole run).
+the one that the linearity rows fit. Run: the whole .ci/run of commit
+4fe78f3, cco bench at each corner.
 
 .. image:: cco_frequency.png
 
 The input-referred noise density of rd_gm and rd_bias is shown below, from
 the noise bench at the slow corner and 125 C. It is a .noise estimate with
-the switches held, and the row reads it at 80 kHz. Run: signoff sim of the
-noise bench at the slow corner and 125 C on commit 5b65b87 with the table
-lines added (to come from the whole run).
+the switches held, and the row reads it at 80 kHz. Run: the whole .ci/run
+of commit 4fe78f3, noise bench at the slow corner and 125 C.
 
 .. image:: input_noise.png
 
-The density of ones and the phase error of the model over the 5 to 40 deg
-sweep of the resolution command will be shown here, with the density that
-the ETF gains D0 and D45 predict. Plots to come.
+The density of ones of the model over the 5 to 40 deg sweep of the
+resolution command at 1 kS/s is shown below, with the density that the ETF
+gains D0 and D45 predict. Run: the whole .ci/run of commit 4fe78f3,
+resolution command at each corner.
+
+.. image:: resolution_density.png
+
+The model's phase error over the same sweep is shown below, one point a
+conversion. The spread about each corner's mean is the resolution figure,
+and the mean is mostly the transconductor's lag.
+
+.. image:: resolution_error.png
 
 6. Conversion record and estimator
 ----------------------------------
@@ -350,29 +384,29 @@ k BIT WORD SWAP      one row a strobe, k from 1 to N, with the SWAP of the
 ===================  ========================================================
 
 The record below is the loop bench's at the typical corner and 40 deg, from
-the run of section 4. The estimator reads 41.26 deg from it.
+the run of section 4. The estimator reads 40.64 deg from it.
 
 ::
 
    periods 16
-   hold 36 34
+   hold 34 36
    # strobe bit word swap
-     1 1 34 0
-     2 1 34 1
-     3 1 32 0
-     4 1 30 1
-     5 1 30 0
-     6 1 29 1
-     7 1 27 0
-     8 1 24 1
-     9 1 21 0
-    10 1 20 1
-    11 1 18 0
-    12 1 17 1
-    13 1 14 0
-    14 1 13 1
-    15 1 13 0
-    16 1 13 1
+     1 1 35 0
+     2 1 32 1
+     3 1 29 0
+     4 1 26 1
+     5 1 24 0
+     6 1 21 1
+     7 1 19 0
+     8 1 17 1
+     9 1 15 0
+    10 1 12 1
+    11 1 11 0
+    12 1 10 1
+    13 1 10 0
+    14 1  8 1
+    15 1  6 0
+    16 1  4 1
 
 6.2 Estimate
 ~~~~~~~~~~~~

@@ -129,8 +129,13 @@ figure names the run that gave it.
    at fast, the openloop decks 37 at slow and fast and 44 at typical, and
    the dead-zone deck 25 (wall time of each run folder, with the cores
    shared). The run took 86 minutes of wall time and 429 CPU minutes, so a
-   two-core machine would need about 215 minutes. The row loop_cpu_time in
-   signoff/pending keeps it open.
+   two-core machine would need about 215 minutes. The synchronisers then
+   added one window to each readout deck, and the model's commands and the
+   logic's flow came in. The whole .ci/run of commit 4fe78f3 took 92 minutes
+   of wall time and 467 CPU minutes, of which the loop decks took 33 to 53
+   minutes each, the openloop commands 30 to 43, the dead-zone deck 31, the
+   30 offset samples about 26 CPU minutes together and the flow 8. The row
+   loop_cpu_time in signoff/pending keeps it open.
 
 4. Demodulator
 --------------
