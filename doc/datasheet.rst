@@ -184,7 +184,7 @@ fast       ff       1.98     125       low                 1.98
 ~~~~~~~~~~~~~~~~~~~~~~
 
 The table below holds every row of the specification with its limit. Every
-figure comes from the .ci/run of commit @RUN@ in a clean clone, which ran
+figure comes from the .ci/run of commit 9c9d81d in a clean clone, which ran
 ``signoff run`` on the three configurations. Min and Max are the least and greatest figure over
 the corners and ETF phases that a row judges, and Typ is the typical
 corner's, the greater where two phases are judged. In the Source column,
