@@ -1,7 +1,7 @@
 *------------------------------------------------------------------------------
 * rd_gm.spice : PMOS input transconductor with cascoded sinks
 *------------------------------------------------------------------------------
-.subckt rd_gm VDD VSS INP INN VBP VBPC VBN VBNC OUTP OUTN
+.subckt rd_gm VDD VSS INP INN VBP VBPC VBN VBNC VCTL OUTP OUTN
 
 * tail, 44 uA
 XMT0   TAILM  VBP   VDD    VDD  sky130_fd_pr__pfet_01v8      w=10    l=1    ad=2.9    as=2.9    pd=20.58   ps=20.58    $ eleven bias units, standard Vt keeps the reference cascode saturated when hot
@@ -35,10 +35,10 @@ XRB    TAIL   SB     VDD        sky130_fd_pr__res_high_po_5p73  l=0.51
 XMA    OUTP   INN   SA     VDD  sky130_fd_pr__pfet_01v8_lvt  w=300   l=2    ad=87     as=87     pd=600.58  ps=600.58   $ 600 um2 for flicker, L of 2 for output resistance against the ring input
 XMB    OUTN   INP   SB     VDD  sky130_fd_pr__pfet_01v8_lvt  w=300   l=2    ad=87     as=87     pd=600.58  ps=600.58
 
-* sinks, 20 uA each
+* sinks, 20 uA each, 4 uA of it trimmed by VCTL
 XMCA   OUTP   VBNC  DA     VSS  sky130_fd_pr__nfet_01v8      w=28.6  l=1    ad=8.294  as=8.294  pd=57.78   ps=57.78    $ density of the bias cascode
 XMCB   OUTN   VBNC  DB     VSS  sky130_fd_pr__nfet_01v8      w=28.6  l=1    ad=8.294  as=8.294  pd=57.78   ps=57.78
-XMSA0  DA     VBN   VSS    VSS  sky130_fd_pr__nfet_01v8      w=4     l=9    ad=1.16   as=1.16   pd=8.58    ps=8.58     $ ten bias units, 360 um2
+XMSA0  DA     VBN   VSS    VSS  sky130_fd_pr__nfet_01v8      w=4     l=9    ad=1.16   as=1.16   pd=8.58    ps=8.58     $ eight bias units and two trim units a side, 360 um2
 XMSA1  DA     VBN   VSS    VSS  sky130_fd_pr__nfet_01v8      w=4     l=9    ad=1.16   as=1.16   pd=8.58    ps=8.58
 XMSA2  DA     VBN   VSS    VSS  sky130_fd_pr__nfet_01v8      w=4     l=9    ad=1.16   as=1.16   pd=8.58    ps=8.58
 XMSA3  DA     VBN   VSS    VSS  sky130_fd_pr__nfet_01v8      w=4     l=9    ad=1.16   as=1.16   pd=8.58    ps=8.58
@@ -46,8 +46,8 @@ XMSA4  DA     VBN   VSS    VSS  sky130_fd_pr__nfet_01v8      w=4     l=9    ad=1
 XMSA5  DA     VBN   VSS    VSS  sky130_fd_pr__nfet_01v8      w=4     l=9    ad=1.16   as=1.16   pd=8.58    ps=8.58
 XMSA6  DA     VBN   VSS    VSS  sky130_fd_pr__nfet_01v8      w=4     l=9    ad=1.16   as=1.16   pd=8.58    ps=8.58
 XMSA7  DA     VBN   VSS    VSS  sky130_fd_pr__nfet_01v8      w=4     l=9    ad=1.16   as=1.16   pd=8.58    ps=8.58
-XMSA8  DA     VBN   VSS    VSS  sky130_fd_pr__nfet_01v8      w=4     l=9    ad=1.16   as=1.16   pd=8.58    ps=8.58
-XMSA9  DA     VBN   VSS    VSS  sky130_fd_pr__nfet_01v8      w=4     l=9    ad=1.16   as=1.16   pd=8.58    ps=8.58
+XMSA8  DA     VCTL  VSS    VSS  sky130_fd_pr__nfet_01v8      w=4     l=9    ad=1.16   as=1.16   pd=8.58    ps=8.58     $ trim units, gate from rd_cmfb
+XMSA9  DA     VCTL  VSS    VSS  sky130_fd_pr__nfet_01v8      w=4     l=9    ad=1.16   as=1.16   pd=8.58    ps=8.58
 XMSB0  DB     VBN   VSS    VSS  sky130_fd_pr__nfet_01v8      w=4     l=9    ad=1.16   as=1.16   pd=8.58    ps=8.58
 XMSB1  DB     VBN   VSS    VSS  sky130_fd_pr__nfet_01v8      w=4     l=9    ad=1.16   as=1.16   pd=8.58    ps=8.58
 XMSB2  DB     VBN   VSS    VSS  sky130_fd_pr__nfet_01v8      w=4     l=9    ad=1.16   as=1.16   pd=8.58    ps=8.58
@@ -56,6 +56,6 @@ XMSB4  DB     VBN   VSS    VSS  sky130_fd_pr__nfet_01v8      w=4     l=9    ad=1
 XMSB5  DB     VBN   VSS    VSS  sky130_fd_pr__nfet_01v8      w=4     l=9    ad=1.16   as=1.16   pd=8.58    ps=8.58
 XMSB6  DB     VBN   VSS    VSS  sky130_fd_pr__nfet_01v8      w=4     l=9    ad=1.16   as=1.16   pd=8.58    ps=8.58
 XMSB7  DB     VBN   VSS    VSS  sky130_fd_pr__nfet_01v8      w=4     l=9    ad=1.16   as=1.16   pd=8.58    ps=8.58
-XMSB8  DB     VBN   VSS    VSS  sky130_fd_pr__nfet_01v8      w=4     l=9    ad=1.16   as=1.16   pd=8.58    ps=8.58
-XMSB9  DB     VBN   VSS    VSS  sky130_fd_pr__nfet_01v8      w=4     l=9    ad=1.16   as=1.16   pd=8.58    ps=8.58
+XMSB8  DB     VCTL  VSS    VSS  sky130_fd_pr__nfet_01v8      w=4     l=9    ad=1.16   as=1.16   pd=8.58    ps=8.58
+XMSB9  DB     VCTL  VSS    VSS  sky130_fd_pr__nfet_01v8      w=4     l=9    ad=1.16   as=1.16   pd=8.58    ps=8.58
 .ends
