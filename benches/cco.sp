@@ -1,4 +1,4 @@
-* cco.sp : current-to-frequency line, input pole, tap spacing and supply of rd_cco_pair
+* cco.sp : current-to-frequency lines, input pole, tap spacing and supply of rd_cco_pair
 .include $ROOT/spice/rd_cco_pair.spice
 
 * Linearity is read to 0.1 %, and the default reltol moves single frequencies
@@ -12,15 +12,36 @@ VDD    vdd    0  {vdd}
 VLOAD  vload  0  {vdd}
 
 *------------------------------------------------------------------------------
-* input currents, 55 to 145 % of I0
+* input currents, 55 to 145 % of I0 and of its 3 sigma extremes
 *------------------------------------------------------------------------------
-* The operating point uses the dc value (I0) for the input pole. The first
-* step lasts 4 us because four periods at 1.1 uA take up to 2.4 us at the
-* slow corner; the others last 2.5 us.
-IINA   0  ia  dc 2u ac 1 pwl(0 1.1u 4u 1.1u 4.001u 1.4u 6.5u 1.4u 6.501u 1.6u 9u 1.6u 9.001u 1.8u 11.5u 1.8u 11.501u 2u 14u 2u 14.001u 2.2u 16.5u 2.2u 16.501u 2.4u 19u 2.4u 19.001u 2.6u 21.5u 2.6u 21.501u 2.9u)
+* The operating point uses the dc value (I0) for the input pole. Each sweep
+* lasts 24 us. Its first step lasts 4 us because four periods at 0.94 uA
+* take up to 2.9 us at the slow corner; the others last 2.5 us. The second
+* and third sweeps repeat the first about the centre current 15 % low and
+* high, the 3 sigma spread that the centre row allows under mismatch.
+.param lo = 0.85
+.param hi = 1.15
+
+IINA   0  ia  dc 2u ac 1 pwl(0u 1.1u 4u 1.1u 4.001u 1.4u 6.5u 1.4u 6.501u 1.6u 9u 1.6u 9.001u 1.8u
++ 11.5u 1.8u 11.501u 2.0u 14u 2.0u 14.001u 2.2u 16.5u 2.2u 16.501u 2.4u 19u 2.4u 19.001u 2.6u
++ 21.5u 2.6u 21.501u 2.9u 24u 2.9u 24.001u {lo*1.1u} 28u {lo*1.1u} 28.001u {lo*1.4u} 30.5u {lo*1.4u}
++ 30.501u {lo*1.6u} 33u {lo*1.6u} 33.001u {lo*1.8u} 35.5u {lo*1.8u} 35.501u {lo*2.0u} 38u {lo*2.0u}
++ 38.001u {lo*2.2u} 40.5u {lo*2.2u} 40.501u {lo*2.4u} 43u {lo*2.4u} 43.001u {lo*2.6u}
++ 45.5u {lo*2.6u} 45.501u {lo*2.9u} 48u {lo*2.9u} 48.001u {hi*1.1u} 52u {hi*1.1u} 52.001u {hi*1.4u}
++ 54.5u {hi*1.4u} 54.501u {hi*1.6u} 57u {hi*1.6u} 57.001u {hi*1.8u} 59.5u {hi*1.8u}
++ 59.501u {hi*2.0u} 62u {hi*2.0u} 62.001u {hi*2.2u} 64.5u {hi*2.2u} 64.501u {hi*2.4u} 67u {hi*2.4u}
++ 67.001u {hi*2.6u} 69.5u {hi*2.6u} 69.501u {hi*2.9u})
 RSA    ia  0  10meg
 CSA    ia  0  50f
-IINB   0  ib  dc 2u ac 1 pwl(0 1.1u 4u 1.1u 4.001u 1.4u 6.5u 1.4u 6.501u 1.6u 9u 1.6u 9.001u 1.8u 11.5u 1.8u 11.501u 2u 14u 2u 14.001u 2.2u 16.5u 2.2u 16.501u 2.4u 19u 2.4u 19.001u 2.6u 21.5u 2.6u 21.501u 2.9u)
+IINB   0  ib  dc 2u ac 1 pwl(0u 1.1u 4u 1.1u 4.001u 1.4u 6.5u 1.4u 6.501u 1.6u 9u 1.6u 9.001u 1.8u
++ 11.5u 1.8u 11.501u 2.0u 14u 2.0u 14.001u 2.2u 16.5u 2.2u 16.501u 2.4u 19u 2.4u 19.001u 2.6u
++ 21.5u 2.6u 21.501u 2.9u 24u 2.9u 24.001u {lo*1.1u} 28u {lo*1.1u} 28.001u {lo*1.4u} 30.5u {lo*1.4u}
++ 30.501u {lo*1.6u} 33u {lo*1.6u} 33.001u {lo*1.8u} 35.5u {lo*1.8u} 35.501u {lo*2.0u} 38u {lo*2.0u}
++ 38.001u {lo*2.2u} 40.5u {lo*2.2u} 40.501u {lo*2.4u} 43u {lo*2.4u} 43.001u {lo*2.6u}
++ 45.5u {lo*2.6u} 45.501u {lo*2.9u} 48u {lo*2.9u} 48.001u {hi*1.1u} 52u {hi*1.1u} 52.001u {hi*1.4u}
++ 54.5u {hi*1.4u} 54.501u {hi*1.6u} 57u {hi*1.6u} 57.001u {hi*1.8u} 59.5u {hi*1.8u}
++ 59.501u {hi*2.0u} 62u {hi*2.0u} 62.001u {hi*2.2u} 64.5u {hi*2.2u} 64.501u {hi*2.4u} 67u {hi*2.4u}
++ 67.001u {hi*2.6u} 69.5u {hi*2.6u} 69.501u {hi*2.9u})
 RSB    ib  0  10meg
 CSB    ib  0  50f
 
@@ -71,21 +92,23 @@ let tau_b = 1e9/(2*pi*fb3)
 echo "tau_a_ns = $&tau_a"
 echo "tau_b_ns = $&tau_b"
 
-* frequency from four periods at the end of each step
+* frequency from four periods at the end of each step of each sweep
 save vdd osca0 osca1 osca2 oscb0 oscb1 oscb2 i(vdd) ia
-tran 1n 23u 0 1n
+tran 1n 71u 0 1n
 let half = v(vdd)[0]/2
 let iin = 1.2 + 0.2*vector(9)
 let iin[0] = 1.1
 let iin[8] = 2.9
-let fa = vector(9)
-let fb = vector(9)
+let fa = vector(27)
+let fb = vector(27)
 let k = 0
-while k < 9
-  let t0 = 2.5e-6*k + 1.8e-6
-  let tend = 2.5e-6*k + 4e-6
-  if k = 0
-    let t0 = 0.8e-6
+while k < 27
+  let step = k - 9*floor(k/9)
+  let base = 24e-6*floor(k/9)
+  let t0 = base + 2.5e-6*step + 1.8e-6
+  let tend = base + 2.5e-6*step + 4e-6
+  if step = 0
+    let t0 = base + 0.8e-6
   end
   meas tran ta1 when v(osca0)=$&half rise=1 td=$&t0
   meas tran ta5 when v(osca0)=$&half rise=5 td=$&t0
@@ -145,30 +168,54 @@ let fitb = mean(fb30) + sb*(x30 - m30)
 let lina = vecmax(abs(fa30 - fita)/fita)*100
 let linb = vecmax(abs(fb30 - fitb)/fitb)*100
 
+* The line is fitted against the nominal step currents, since a sweep's
+* scale leaves the deviation from its line unchanged.
 let m45 = mean(iin)
-let sa45 = mean((iin - m45)*(fa - mean(fa)))/mean((iin - m45)*(iin - m45))
-let sb45 = mean((iin - m45)*(fb - mean(fb)))/mean((iin - m45)*(iin - m45))
-let fita45 = mean(fa) + sa45*(iin - m45)
-let fitb45 = mean(fb) + sb45*(iin - m45)
-let lina45 = vecmax(abs(fa - fita45)/fita45)*100
-let linb45 = vecmax(abs(fb - fitb45)/fitb45)*100
+let lin45a = vector(3)
+let lin45b = vector(3)
+let j = 0
+while j < 3
+  let first = 9*j
+  let last = 9*j + 8
+  let fsa = fa[$&first,$&last]
+  let fsb = fb[$&first,$&last]
+  let sa45 = mean((iin - m45)*(fsa - mean(fsa)))/mean((iin - m45)*(iin - m45))
+  let sb45 = mean((iin - m45)*(fsb - mean(fsb)))/mean((iin - m45)*(iin - m45))
+  let fita45 = mean(fsa) + sa45*(iin - m45)
+  let fitb45 = mean(fsb) + sb45*(iin - m45)
+  let lin45a[j] = vecmax(abs(fsa - fita45)/fita45)*100
+  let lin45b[j] = vecmax(abs(fsb - fitb45)/fitb45)*100
+  let j = j + 1
+end
+let lina45 = lin45a[0]
+let linb45 = lin45b[0]
+let lina45lo = lin45a[1]
+let linb45lo = lin45b[1]
+let lina45hi = lin45a[2]
+let linb45hi = lin45b[2]
 
 let f0a = fa[4]
 let f0b = fb[4]
 let fmaxa = fa[8]
 let fmaxb = fb[8]
+let fmaxhi = (fa[26] + fb[26])/2 + abs(fa[26] - fb[26])/2
 let idd = -iavg*1e6
 
 echo "linearity_a_pct = $&lina"
 echo "linearity_b_pct = $&linb"
 echo "linearity45_a_pct = $&lina45"
 echo "linearity45_b_pct = $&linb45"
+echo "linearity45_low_a_pct = $&lina45lo"
+echo "linearity45_low_b_pct = $&linb45lo"
+echo "linearity45_high_a_pct = $&lina45hi"
+echo "linearity45_high_b_pct = $&linb45hi"
 echo "f0_a_mhz = $&f0a"
 echo "f0_b_mhz = $&f0b"
 echo "kcco_a_mhz_ua = $&sa"
 echo "kcco_b_mhz_ua = $&sb"
 echo "fmax_a_mhz = $&fmaxa"
 echo "fmax_b_mhz = $&fmaxb"
+echo "fmax_high_mhz = $&fmaxhi"
 echo "tap_skew_a_pct = $&skewa"
 echo "tap_skew_b_pct = $&skewb"
 echo "idd_ua = $&idd"
@@ -182,8 +229,8 @@ echo "edge intervals of B in s: $&db"
 set fiplot = $curplot
 setplot new
 let current_ua = {$fiplot}.iin
-let freq_a_mhz = {$fiplot}.fa
-let freq_b_mhz = {$fiplot}.fb
+let freq_a_mhz = {$fiplot}.fa[0,8]
+let freq_b_mhz = {$fiplot}.fb[0,8]
 setscale current_ua
 set wr_singlescale
 set wr_vecnames

@@ -376,11 +376,12 @@ XSWAP  swapn  0  0  vdd  vdd  swap  sky130_fd_sc_hd__inv_1
 
 * signal path, rings loaded by the logic's input inverters
 XBIAS  vdd 0 ibias vbp vbpc vbn vbnc rd_bias
-XGM    vdd 0 inp inn vbp vbpc vbn vbnc outp outn rd_gm
+XGM    vdd 0 inp inn vbp vbpc vbn vbnc vctl outp outn rd_gm
 XDEMOD vdd 0 ref0 ref45 sel swap outp outn iad ibd rd_demod
 VSENSA iad    ia     0
 VSENSB ibd    ib     0
 XCCO   vdd 0 ia ib osca0 osca1 osca2 oscb0 oscb1 oscb2 rd_cco_pair
+XCMFB  vdd 0 ia ib vbp vbpc vctl rd_cmfb
 {loads}
 {RING_START.format(prefix="xcco.")}
 

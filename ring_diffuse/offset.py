@@ -15,6 +15,7 @@ from ring_diffuse.estimator import RecordError, estimate
 PHASE = 20.0             # deg
 PERIODS = 80             # 1 kS/s
 CONVERSIONS = 8
+CENTRE_UA = 2.0          # rings' centre current that rd_cmfb holds
 
 
 def starts(count):
@@ -40,6 +41,8 @@ def main():
         return 1
     print(f"phase_offset_deg = {value:.4f}")
     print(f"pair_offset_na = {1e3 * parameters['offset_ua']:.3f}")
+    print(f"centre_ua = {parameters['current_ua']:.4f}")
+    print(f"centre_error_pct = {100 * (parameters['current_ua'] - CENTRE_UA) / CENTRE_UA:.3f}")
     return 0
 
 
