@@ -24,7 +24,9 @@ RSN    cm     inn    10k
 * transconductor
 *------------------------------------------------------------------------------
 XBIAS  vdd    0  ibias  vbp  vbpc  vbn  vbnc                    rd_bias
-XDUT   vdd    0  inp  inn  vbp  vbpc  vbn  vbnc  outp  outn     rd_gm
+* rd_cmfb is left out, so VCTL is tied to VBN and the trim units sink as the
+* bias units do.
+XDUT   vdd    0  inp  inn  vbp  vbpc  vbn  vbnc  vbn  outp  outn     rd_gm
 
 *------------------------------------------------------------------------------
 * next stage, switches held with REF0 high, SEL and SWAP low

@@ -20,6 +20,7 @@ ROW_PITCH  = 2.2             # NMOS row height above its diffusion width
 LEFT_RAIL  = -1.5            # met2 supply straps at both sides
 RIGHT_RAIL = WIDTH + 1.5
 VBN_RAIL   = -2.6
+VCTL_RAIL  = WIDTH + 2.6
 
 SINK_W, SINK_L   = 4.0, 9.0
 CASC_W, CASC_L   = 7.15, 1.0
@@ -29,7 +30,9 @@ RES_L            = 0.51    # 0.5 leaves Magic's xhrpoly 0.34 wide, under its 0.3
 
 # Sink rows, bottom up, one letter a gate: A drains to DA, B to DB. Rows
 # three and four are rows two and one turned end for end, so both sides
-# share one centroid in x and in y.
+# share one centroid in x and in y. The last gate of every row is a trim
+# unit on VCTL (A in rows one and four, B in two and three), so the trim
+# units of both sides share one centroid, and so do the bias units.
 SINK_ROWS = ["ABBAA", "BBAAB", "BAABB", "AABBA"]
 
 # Pair strips left to right, each letter two fingers with their drain
@@ -132,9 +135,15 @@ def sink_row(pen, x0, yb, pattern, buses):
             strap(pen, x, yd, yd + SINK_W, yd + buses[net])
     for net, offset in buses.items():
         pen.box("m2", xa, yd + offset - BUS / 2, xr - STRIP_GAP, yd + offset + BUS / 2)
-    gate_bar(pen, mos.gates, yd, yb + 1.05)
+
+    # bias gates to VBN on the left, the trim gate to VCTL on the right
+    gate_bar(pen, mos.gates[:-1], yd, yb + 1.05)
+    gate_bar(pen, mos.gates[-1:], yd, yb + 1.05)
+    pen.box("npc", mos.gates[-2][1], yb + 0.7, mos.gates[-1][0], yb + 1.4)
     pen.box("m1", VBN_RAIL - 0.2, yb + 0.85, xa + 0.5, yb + 1.25)
     pen.stack(VBN_RAIL, yb + 1.05, "m1", "m2")
+    pen.box("m1", mos.gates[-1][1] - 0.5, yb + 0.85, VCTL_RAIL + 0.2, yb + 1.25)
+    pen.stack(VCTL_RAIL, yb + 1.05, "m1", "m2")
     return yd
 
 
@@ -313,10 +322,12 @@ def build():
     pen.box("m2", LEFT_RAIL - 0.16, yn, LEFT_RAIL + 0.16, yt + 0.34)
     pen.box("m2", RIGHT_RAIL - 0.16, yn, RIGHT_RAIL + 0.16, yt + 0.34)
     pen.box("m2", VBN_RAIL - 0.16, 1.05, VBN_RAIL + 0.16, 1.05 + 3 * (SINK_W + ROW_PITCH))
+    pen.box("m2", VCTL_RAIL - 0.16, 1.05, VCTL_RAIL + 0.16, 1.05 + 3 * (SINK_W + ROW_PITCH))
     pen.box("m1", LEFT_RAIL - 0.3, -0.2, RIGHT_RAIL + 0.3, 0.5)
     pen.text("m1", "VSS", LEFT_RAIL, 0.15)
     pen.text("m1", "VDD", LEFT_RAIL, yt + 0.17)
     pen.text("m2", "VBN", VBN_RAIL, 1.05)
+    pen.text("m2", "VCTL", VCTL_RAIL, 1.05)
     return layout
 
 
