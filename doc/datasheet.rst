@@ -294,8 +294,9 @@ ring's taps and the other ring's input pulls the rings together while they
 run at one frequency. With the ring pair from its schematic the row reads
 1.8 % (doc/failures.rst, 7.3). In the loop the rings' mismatch and the
 signal usually keep their frequencies apart, but a part whose rings happen
-to match closely will see the pull, so the ring pair must be redrawn with
-the rings shielded from each other. The row stands in signoff/pending.
+to match closely will see the pull. The ring pair has since been redrawn
+with the rings apart and shielded from each other (doc/failures.rst, 6.5),
+and the row is still to be run on it. The row stands in signoff/pending.
 
 The offset command also measures the rings' centre current in the chain of
 rd_bias, rd_gm, rd_demod and rd_cco_pair for each mismatch sample. Over its

@@ -205,9 +205,9 @@ figure names the run that gave it.
 6.2 Wiring of ring B under the capacitor plate
    A first arrangement of rd_cco_pair routed ring B's band under the
    grounded MiM plate, which gave IB 9.8 fF against IA 4.1 fF and PBB
-   7.4 fF against PBA 1.8 fF after extraction. All tracks now run in one
-   band above the supply rail, A beside B for each role, each between
-   grounded shields.
+   7.4 fF against PBA 1.8 fF after extraction. The second arrangement ran
+   all tracks in one band above the supply rail, A beside B for each role,
+   each between grounded shields, which coupled the rings (6.5).
 
 6.3 Drawn rings run slower than their estimated wiring
    The extracted ring pair runs at 3.84 MHz at typical with Kcco of
@@ -225,6 +225,28 @@ figure names the run that gave it.
    from its schematic, and the demod_overlap row catches it (signoff sim
    demod --corner typical in a patched copy read -0.22 ns against the
    0.2 ns minimum).
+
+6.5 Ring-to-ring coupling through crossing stubs
+   The second arrangement interleaved the rings as A0 B0 B1 BM AM A1 A2 B2,
+   with all ten tracks over the whole length. Every stub ran up on met2
+   through the tracks below its own, and IB and IA were the lowest, so the
+   stubs of both rings' taps crossed them. A shield beside a track does not
+   lie between the track and a stub that crosses it. Summed from the other
+   ring's full-swing nets, the extraction gave 0.196 fF into IA, 0.196 into
+   PBA, 0.199 into IB and 0.211 into PBB, which pulled the rings (7.3).
+
+   The pair is now drawn with ring A in the left half and ring B, mirrored,
+   in the right half, the two mirror slots meeting at the centre. Each ring
+   has its own five tracks over its own half, and grounded li, met1, met2
+   and met3 walls close the centre. The extraction writes every coupling
+   (cthresh 0) and has no line at all from one ring's full-swing nets to
+   the other ring, so each of the four sums reads 0. The only couplings left
+   between the rings are IA to IB (0.0067 fF) and PBA to PBB (0.0029 fF),
+   between quiet nets. Each input sees 0.19 to 0.21 fF from each of its
+   own taps, the same in both rings (python3 -m ring_diffuse.coupling on
+   the netlist of signoff run signoff/rd_cco_pair.toml). The shorter tracks
+   left the rings at 3.85 MHz at typical (signoff sim cco). The dead-zone
+   row has not been run on this drawing.
 
 7. Benches
 ----------

@@ -1,5 +1,5 @@
 #------------------------------------------------------------------------------
-# rd_cco_pair.py : layout of the two interleaved ring oscillators
+# rd_cco_pair.py : layout of the two ring oscillators, side by side
 #------------------------------------------------------------------------------
 import os
 import sys
@@ -11,10 +11,11 @@ from devices import Pen  # noqa: E402
 
 SLOT = 7.06
 
-# Slot order along x. The order is mirror-symmetric with A and B exchanged, so
-# every device of one ring has a mirror image in the other with the same
-# surroundings, and same-ring neighbours leave three A-to-B boundaries.
-ORDER = ["A0", "B0", "B1", "BM", "AM", "A1", "A2", "B2"]
+# Slot order along x. Ring A fills the left half and ring B, mirrored, the
+# right half, so every device of one ring has a mirror image in the other
+# about the centre. The two mirror slots meet at the centre, which keeps the
+# full-swing nets of each ring at least a slot away from the other ring.
+ORDER = ["A0", "A1", "A2", "AM", "BM", "B2", "B1", "B0"]
 
 #------------------------------------------------------------------------------
 # rows in um
@@ -38,16 +39,23 @@ PLATE     = (-4.0, 0.9)
 TRACK_WIDTH = 0.4
 TRACK_PITCH = 0.7
 
-# Tracks above the VDD rail, bottom up, with a grounded shield on both sides
-# of every one. Each A track sits beside the B track of the same role and
-# wire length (the rings run in opposite directions through the mirrored
-# slots), so both rings carry the same wiring.
-TRACKS = ["IB", "IA", "PBA", "PBB", "OSCA0", "OSCB1", "OSCB0", "OSCA1", "OSCA2", "OSCB2"]
+# Track roles above the VDD rail, bottom up, with a grounded shield on both
+# sides of every one. Each ring has its own tracks over its own half, and a
+# grounded met3 wall at the centre closes the rows between the halves, so no
+# stub of one ring crosses or runs beside a track of the other. The input
+# tracks are lowest because only the taps' stubs then cross them.
+TRACKS = ["I", "PB", "OSC0", "OSC1", "OSC2"]
 
 
 def track_y(index):
     """Centre of track row index, shields on even rows and signals on odd ones."""
     return VDD_RAIL[1] + 0.3 + TRACK_WIDTH / 2 + index * TRACK_PITCH
+
+
+def track_row(net):
+    """Signal row of a net such as IA, PBB or OSCA1."""
+    role = "OSC" + net[-1] if net.startswith("OSC") else net[:-1]
+    return 2 * TRACKS.index(role) + 1
 
 
 #------------------------------------------------------------------------------
@@ -176,7 +184,7 @@ def draw_cap_shield(pen, x):
 #------------------------------------------------------------------------------
 def stub(pen, x, y, net, spans):
     """Via up from a met1 landing, met2 to the net's track, via2 onto it."""
-    yt = track_y(2 * TRACKS.index(net) + 1)
+    yt = track_y(track_row(net))
     pen.stack(x, y, "m1", "m2")
     pen.box("m2", x - 0.16, min(y, yt), x + 0.16, max(y, yt))
     pen.square("via2", x, yt, 0.2)
@@ -227,7 +235,7 @@ def build():
         xb = slot * SLOT
 
         # Taps between slots tie the wells and keep a grounded strip between
-        # an A stage and its B neighbour.
+        # neighbouring slots.
         pen.tap("p", xb - 0.17, PTAP[1], xb + 0.17, N_TOP)
         pen.tap("n", xb - 0.17, P_BOTTOM, xb + 0.17, NTAP[0])
         pen.stack(xb, sum(VSS_RAIL) / 2, "m1", "m3")
@@ -249,7 +257,7 @@ def build():
 
     # tracks, shields and port labels
     for net, xs in spans.items():
-        y = track_y(2 * TRACKS.index(net) + 1)
+        y = track_y(track_row(net))
         x1, x2 = min(xs) - 0.3, max(xs) + 0.3
         pen.box("m3", x1, y - TRACK_WIDTH / 2, x2, y + TRACK_WIDTH / 2)
         if net in ("IA", "IB") or net.startswith("OSC"):
@@ -259,6 +267,14 @@ def build():
         pen.box("m3", -0.3, y - TRACK_WIDTH / 2, length + 0.3, y + TRACK_WIDTH / 2)
         for slot in range(len(ORDER) + 1):
             pen.square("via2", slot * SLOT, y, 0.2)
+
+    # The mirror slots meet at the centre, where grounded li, met1 and met3
+    # walls join the met2 strip, so the two rings' inputs face only ground.
+    middle = len(ORDER) // 2 * SLOT
+    pen.box("m1", middle - 0.15, VSS_RAIL[0], middle + 0.15, VDD_RAIL[0] - 0.4)
+    pen.box("li", middle - 0.17, PTAP[1], middle + 0.17, P_BOTTOM - 0.25)
+    pen.box("m3", middle - 0.25, track_y(0), middle + 0.25, track_y(2 * len(TRACKS)))
+
     pen.text("m1", "VDD", -1.0, sum(VDD_RAIL) / 2)
     pen.text("m1", "VSS", -1.0, sum(VSS_RAIL) / 2)
     return layout
