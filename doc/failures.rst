@@ -248,6 +248,15 @@ figure names the run that gave it.
    left the rings at 3.85 MHz at typical (signoff sim cco). The dead-zone
    row has not been run on this drawing.
 
+   The mismatch row read 24.8 % with a sigma of 9.58 % on the new drawing,
+   against 23.8 % and 7.90 % before (signoff sim cco_mismatch at typical).
+   With the devices of the new netlist put back in the old extraction's
+   order, the same 30 seeds read a sigma of 7.91 % and each sample lay
+   within 0.42 % of its old value. Magic orders the devices by their place
+   in the drawing, and each seed's draws go to the devices in that order,
+   so a redrawn cell gets a new set of samples while its spread is
+   unchanged.
+
 7. Benches
 ----------
 
