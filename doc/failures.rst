@@ -254,8 +254,8 @@ figure names the run that gave it.
    order, the same 30 seeds read a sigma of 7.91 % and each sample lay
    within 0.42 % of its old value. Magic orders the devices by their place
    in the drawing, and each seed's draws go to the devices in that order,
-   so a redrawn cell gets a new set of samples while its spread is
-   unchanged.
+   so a redrawn cell is judged on a new set of samples. The wiring itself
+   moved no sample by more than 0.42 %.
 
 7. Benches
 ----------
