@@ -15,33 +15,34 @@ VLOAD  vload  0  {vdd}
 * input currents, 55 to 145 % of I0 and of its 3 sigma extremes
 *------------------------------------------------------------------------------
 * The operating point uses the dc value (I0) for the input pole. Each sweep
-* lasts 24 us. Its first step lasts 4 us because four periods at 0.94 uA
-* take up to 2.9 us at the slow corner; the others last 2.5 us. The second
-* and third sweeps repeat the first about the centre current 15 % low and
-* high, the 3 sigma spread that the centre row allows under mismatch.
+* lasts 32 us, a first step of 4 us and eight of 3.5 us, because four
+* periods at 0.94 uA take up to 2.9 us at the slow corner and at 1.19 uA up
+* to 2.6 us. The second and third sweeps repeat the first about the centre
+* current 15 % low and high, the 3 sigma spread that the centre row allows
+* under mismatch.
 .param lo = 0.85
 .param hi = 1.15
 
-IINA   0  ia  dc 2u ac 1 pwl(0u 1.1u 4u 1.1u 4.001u 1.4u 6.5u 1.4u 6.501u 1.6u 9u 1.6u 9.001u 1.8u
-+ 11.5u 1.8u 11.501u 2.0u 14u 2.0u 14.001u 2.2u 16.5u 2.2u 16.501u 2.4u 19u 2.4u 19.001u 2.6u
-+ 21.5u 2.6u 21.501u 2.9u 24u 2.9u 24.001u {lo*1.1u} 28u {lo*1.1u} 28.001u {lo*1.4u} 30.5u {lo*1.4u}
-+ 30.501u {lo*1.6u} 33u {lo*1.6u} 33.001u {lo*1.8u} 35.5u {lo*1.8u} 35.501u {lo*2.0u} 38u {lo*2.0u}
-+ 38.001u {lo*2.2u} 40.5u {lo*2.2u} 40.501u {lo*2.4u} 43u {lo*2.4u} 43.001u {lo*2.6u}
-+ 45.5u {lo*2.6u} 45.501u {lo*2.9u} 48u {lo*2.9u} 48.001u {hi*1.1u} 52u {hi*1.1u} 52.001u {hi*1.4u}
-+ 54.5u {hi*1.4u} 54.501u {hi*1.6u} 57u {hi*1.6u} 57.001u {hi*1.8u} 59.5u {hi*1.8u}
-+ 59.501u {hi*2.0u} 62u {hi*2.0u} 62.001u {hi*2.2u} 64.5u {hi*2.2u} 64.501u {hi*2.4u} 67u {hi*2.4u}
-+ 67.001u {hi*2.6u} 69.5u {hi*2.6u} 69.501u {hi*2.9u})
+IINA   0  ia  dc 2u ac 1 pwl(0u 1.1u 4u 1.1u 4.001u 1.4u 7.5u 1.4u 7.501u 1.6u 11u 1.6u 11.001u 1.8u
++ 14.5u 1.8u 14.501u 2.0u 18u 2.0u 18.001u 2.2u 21.5u 2.2u 21.501u 2.4u 25u 2.4u 25.001u 2.6u
++ 28.5u 2.6u 28.501u 2.9u 32u 2.9u 32.001u {lo*1.1u} 36u {lo*1.1u} 36.001u {lo*1.4u} 39.5u {lo*1.4u}
++ 39.501u {lo*1.6u} 43u {lo*1.6u} 43.001u {lo*1.8u} 46.5u {lo*1.8u} 46.501u {lo*2.0u} 50u {lo*2.0u}
++ 50.001u {lo*2.2u} 53.5u {lo*2.2u} 53.501u {lo*2.4u} 57u {lo*2.4u} 57.001u {lo*2.6u}
++ 60.5u {lo*2.6u} 60.501u {lo*2.9u} 64u {lo*2.9u} 64.001u {hi*1.1u} 68u {hi*1.1u} 68.001u {hi*1.4u}
++ 71.5u {hi*1.4u} 71.501u {hi*1.6u} 75u {hi*1.6u} 75.001u {hi*1.8u} 78.5u {hi*1.8u}
++ 78.501u {hi*2.0u} 82u {hi*2.0u} 82.001u {hi*2.2u} 85.5u {hi*2.2u} 85.501u {hi*2.4u} 89u {hi*2.4u}
++ 89.001u {hi*2.6u} 92.5u {hi*2.6u} 92.501u {hi*2.9u})
 RSA    ia  0  10meg
 CSA    ia  0  50f
-IINB   0  ib  dc 2u ac 1 pwl(0u 1.1u 4u 1.1u 4.001u 1.4u 6.5u 1.4u 6.501u 1.6u 9u 1.6u 9.001u 1.8u
-+ 11.5u 1.8u 11.501u 2.0u 14u 2.0u 14.001u 2.2u 16.5u 2.2u 16.501u 2.4u 19u 2.4u 19.001u 2.6u
-+ 21.5u 2.6u 21.501u 2.9u 24u 2.9u 24.001u {lo*1.1u} 28u {lo*1.1u} 28.001u {lo*1.4u} 30.5u {lo*1.4u}
-+ 30.501u {lo*1.6u} 33u {lo*1.6u} 33.001u {lo*1.8u} 35.5u {lo*1.8u} 35.501u {lo*2.0u} 38u {lo*2.0u}
-+ 38.001u {lo*2.2u} 40.5u {lo*2.2u} 40.501u {lo*2.4u} 43u {lo*2.4u} 43.001u {lo*2.6u}
-+ 45.5u {lo*2.6u} 45.501u {lo*2.9u} 48u {lo*2.9u} 48.001u {hi*1.1u} 52u {hi*1.1u} 52.001u {hi*1.4u}
-+ 54.5u {hi*1.4u} 54.501u {hi*1.6u} 57u {hi*1.6u} 57.001u {hi*1.8u} 59.5u {hi*1.8u}
-+ 59.501u {hi*2.0u} 62u {hi*2.0u} 62.001u {hi*2.2u} 64.5u {hi*2.2u} 64.501u {hi*2.4u} 67u {hi*2.4u}
-+ 67.001u {hi*2.6u} 69.5u {hi*2.6u} 69.501u {hi*2.9u})
+IINB   0  ib  dc 2u ac 1 pwl(0u 1.1u 4u 1.1u 4.001u 1.4u 7.5u 1.4u 7.501u 1.6u 11u 1.6u 11.001u 1.8u
++ 14.5u 1.8u 14.501u 2.0u 18u 2.0u 18.001u 2.2u 21.5u 2.2u 21.501u 2.4u 25u 2.4u 25.001u 2.6u
++ 28.5u 2.6u 28.501u 2.9u 32u 2.9u 32.001u {lo*1.1u} 36u {lo*1.1u} 36.001u {lo*1.4u} 39.5u {lo*1.4u}
++ 39.501u {lo*1.6u} 43u {lo*1.6u} 43.001u {lo*1.8u} 46.5u {lo*1.8u} 46.501u {lo*2.0u} 50u {lo*2.0u}
++ 50.001u {lo*2.2u} 53.5u {lo*2.2u} 53.501u {lo*2.4u} 57u {lo*2.4u} 57.001u {lo*2.6u}
++ 60.5u {lo*2.6u} 60.501u {lo*2.9u} 64u {lo*2.9u} 64.001u {hi*1.1u} 68u {hi*1.1u} 68.001u {hi*1.4u}
++ 71.5u {hi*1.4u} 71.501u {hi*1.6u} 75u {hi*1.6u} 75.001u {hi*1.8u} 78.5u {hi*1.8u}
++ 78.501u {hi*2.0u} 82u {hi*2.0u} 82.001u {hi*2.2u} 85.5u {hi*2.2u} 85.501u {hi*2.4u} 89u {hi*2.4u}
++ 89.001u {hi*2.6u} 92.5u {hi*2.6u} 92.501u {hi*2.9u})
 RSB    ib  0  10meg
 CSB    ib  0  50f
 
@@ -94,7 +95,7 @@ echo "tau_b_ns = $&tau_b"
 
 * frequency from four periods at the end of each step of each sweep
 save vdd osca0 osca1 osca2 oscb0 oscb1 oscb2 i(vdd) ia
-tran 1n 71u 0 1n
+tran 1n 96u 0 1n
 let half = v(vdd)[0]/2
 let iin = 1.2 + 0.2*vector(9)
 let iin[0] = 1.1
@@ -104,9 +105,9 @@ let fb = vector(27)
 let k = 0
 while k < 27
   let step = k - 9*floor(k/9)
-  let base = 24e-6*floor(k/9)
-  let t0 = base + 2.5e-6*step + 1.8e-6
-  let tend = base + 2.5e-6*step + 4e-6
+  let base = 32e-6*floor(k/9)
+  let t0 = base + 3.5e-6*step + 1e-6
+  let tend = base + 3.5e-6*step + 4e-6
   if step = 0
     let t0 = base + 0.8e-6
   end
@@ -145,9 +146,9 @@ let eb = vector(7)
 let j = 0
 while j < 7
   let n = j + 1
-  meas tran edge when suma=$&third cross=$&n td=12u
+  meas tran edge when suma=$&third cross=$&n td=15.5u
   let ea[j] = edge
-  meas tran edge when sumb=$&third cross=$&n td=12u
+  meas tran edge when sumb=$&third cross=$&n td=15.5u
   let eb[j] = edge
   let j = j + 1
 end

@@ -5,7 +5,7 @@ current_design rd_control
 
 # ns
 set heat_period  12500.0
-set tap_period   144.3
+set tap_period   125.0
 set output_delay 5.0
 
 #------------------------------------------------------------------------------
@@ -17,8 +17,8 @@ create_clock -name ref45 -period $heat_period \
     -waveform [list [expr {$heat_period * 135 / 360}] [expr {$heat_period * 315 / 360}]] \
     [get_ports ref45]
 
-# Every tap runs at up to 6.93 MHz (the fast corner at 145 % of the ring
-# centre current), and its counters take both edges.
+# Every tap runs at up to 7.93 MHz, a ring at 145 % of a centre current 15 %
+# high at ff, 1.62 V and 125 C, and its counters take both edges.
 set tap_clocks {}
 foreach ring {a b} {
   for {set k 0} {$k < 3} {incr k} {
