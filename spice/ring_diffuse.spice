@@ -6,11 +6,14 @@
 
 * bias and transconductor
 XBIAS   VDD VSS IBIAS VBP VBPC VBN VBNC                  rd_bias
-XGM     VDD VSS INP INN VBP VBPC VBN VBNC OUTP OUTN      rd_gm
+XGM     VDD VSS INP INN VBP VBPC VBN VBNC VCTL OUTP OUTN  rd_gm
 
 * demodulator and oscillators
 XDEMOD  VDD VSS REF0 REF45 SEL SWAP OUTP OUTN IA IB      rd_demod
 XCCO    VDD VSS IA IB OSCA0 OSCA1 OSCA2 OSCB0 OSCB1 OSCB2  rd_cco_pair
+
+* centre-current loop
+XCMFB   VDD VSS IA IB VBP VBPC VBN VCTL                  rd_cmfb
 
 * heater driver
 XHEAT   VDDH VSS CLK_HEAT HEAT                           rd_heater
