@@ -1,4 +1,4 @@
-* startup : bias, transconductor and oscillators from a 10 us supply ramp
+* startup : bias, transconductor, oscillators and centre-current loop from a 10 us supply ramp
 *------------------------------------------------------------------------------
 * startup.sp : start-up from a supply ramp
 *------------------------------------------------------------------------------
@@ -8,6 +8,7 @@ VDD    vdd    0      pwl(0 0  10u {vdd})
 VSB    vdd    vddb   0
 VSG    vdd    vddg   0
 VSC    vdd    vddc   0
+VSF    vdd    vddf   0
 
 * 5 uA reference
 * Ramps with the supply, as a reference on the same rail would, to keep its
@@ -29,9 +30,12 @@ RSWAP  0      swap   1k
 
 * circuit
 XBIAS  vddb   0  ibias  vbp  vbpc  vbn  vbnc                          rd_bias
-XGM    vddg   0  inp  inn  vbp  vbpc  vbn  vbnc  outp  outn           rd_gm
-XDEMOD vddc   0  ref0  ref45  sel  swap  outp  outn  ia  ib           rd_demod
+XGM    vddg   0  inp  inn  vbp  vbpc  vbn  vbnc  vctl  outp  outn     rd_gm
+XDEMOD vddc   0  ref0  ref45  sel  swap  outp  outn  iad  ibd         rd_demod
+VSENSA iad    ia     0
+VSENSB ibd    ib     0
 XCCO   vddc   0  ia  ib  osca0 osca1 osca2 oscb0 oscb1 oscb2          rd_cco_pair
+XCMFB  vddf   0  ia  ib  vbp  vbpc  vbn  vctl                         rd_cmfb
 
 * oscillator loads, the crossing inverters of the logic
 XLA0   osca0  0  0  vddc  vddc  osca0n  sky130_fd_sc_hd__inv_1
@@ -45,7 +49,7 @@ XLB2   oscb2  0  0  vddc  vddc  oscb2n  sky130_fd_sc_hd__inv_1
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save i(vsg) v(osca0) v(oscb0) v(vdd) @m.xbias.xms.msky130_fd_pr__nfet_01v8[id]
+save i(vsg) i(vsensa) i(vsensb) v(vctl) v(osca0) v(oscb0) v(vdd) @m.xbias.xms.msky130_fd_pr__nfet_01v8[id]
 tran 10n 40u 0 1n
 
 * start-up device after start
@@ -57,6 +61,7 @@ let startup_peak_ua = startup_peak * 1e6
 print startup_leak_na startup_peak_ua
 
 let tail = i(vsg)
-wrdata startup.dat tail v(osca0) v(oscb0) v(vdd)
+let centre = 0.5 * (i(vsensa) + i(vsensb))
+wrdata startup.dat tail centre v(vctl) v(osca0) v(oscb0) v(vdd)
 .endc
 .end
