@@ -1,6 +1,7 @@
 * demod.sp : make-before-break overlap and injected charge of rd_demod
 .include $ROOT/spice/rd_bias.spice
 .include $ROOT/spice/rd_gm.spice
+.include $ROOT/spice/rd_cmfb.spice
 .include $ROOT/spice/rd_demod.spice
 .include $ROOT/spice/rd_cco_pair.spice
 
@@ -40,7 +41,7 @@ VCM     cm     0      0.3
 RSP     cm     inp    10k
 RSN     cm     inn    10k
 XBIAS   vdd 0 ibias vbp vbpc vbn vbnc rd_bias
-XGM     vdd 0 inp inn vbp vbpc vbn vbnc outp outn rd_gm
+XGM     vdd 0 inp inn vbp vbpc vbn vbnc vctl outp outn rd_gm
 
 *------------------------------------------------------------------------------
 * demodulator, oscillators and counter buffers
@@ -49,12 +50,17 @@ XDUT    vdd 0 ref0 ref45 sel swap outp outn iad ibd rd_demod
 VSENSA  iad  ia  0
 VSENSB  ibd  ib  0
 XCCO    vdd 0 ia ib osca0 osca1 osca2 oscb0 oscb1 oscb2 rd_cco_pair
+XCMFB   vdd 0 ia ib vbp vbpc vbn vctl rd_cmfb
 XLA0    osca0 0 0 vlogic vlogic osca0n sky130_fd_sc_hd__inv_1
 XLA1    osca1 0 0 vlogic vlogic osca1n sky130_fd_sc_hd__inv_1
 XLA2    osca2 0 0 vlogic vlogic osca2n sky130_fd_sc_hd__inv_1
 XLB0    oscb0 0 0 vlogic vlogic oscb0n sky130_fd_sc_hd__inv_1
 XLB1    oscb1 0 0 vlogic vlogic oscb1n sky130_fd_sc_hd__inv_1
 XLB2    oscb2 0 0 vlogic vlogic oscb2n sky130_fd_sc_hd__inv_1
+
+* centre-current loop near its working point, and more Newton steps
+.nodeset v(xcmfb.int)=0.8 v(vctl)=0.72
+.option itl1=500 itl6=500
 
 * The rings would otherwise start from their symmetric operating point.
 .ic v(xcco.n0a)=0 v(xcco.n0b)=0

@@ -4,6 +4,7 @@
 *------------------------------------------------------------------------------
 .include spice/rd_bias.spice
 .include spice/rd_gm.spice
+.include spice/rd_cmfb.spice
 
 * supplies
 VDD    vdd    0      {vdd}
@@ -25,7 +26,7 @@ RSN    cm     inn    10k    noisy=0
 
 * circuit
 XBIAS  vddb   0  ibias  vbp  vbpc  vbn  vbnc                    rd_bias
-XGM    vddg   0  inp  inn  vbp  vbpc  vbn  vbnc  outp  outn     rd_gm
+XGM    vddg   0  inp  inn  vbp  vbpc  vbn  vbnc  vctl  outp  outn     rd_gm
 
 * next stage, switches held with REF0 high, SEL and SWAP low
 * The sense sources sit ahead of the switches, so OUTP reaches ring A's input
@@ -38,12 +39,17 @@ RSEL   0      sel    1k
 RSWAP  0      swap   1k
 XDEMOD vdd    0  ref0  ref45  sel  swap  loadp  loadn  ia  ib        rd_demod
 XCCO   vdd    0  ia  ib  osca0 osca1 osca2 oscb0 oscb1 oscb2       rd_cco_pair
+XCMFB  vdd    0  ia  ib  vbp  vbpc  vbn  vctl                       rd_cmfb
 XLA0   osca0  0  0  vdd  vdd  osca0n  sky130_fd_sc_hd__inv_1
 XLA1   osca1  0  0  vdd  vdd  osca1n  sky130_fd_sc_hd__inv_1
 XLA2   osca2  0  0  vdd  vdd  osca2n  sky130_fd_sc_hd__inv_1
 XLB0   oscb0  0  0  vdd  vdd  oscb0n  sky130_fd_sc_hd__inv_1
 XLB1   oscb1  0  0  vdd  vdd  oscb1n  sky130_fd_sc_hd__inv_1
 XLB2   oscb2  0  0  vdd  vdd  oscb2n  sky130_fd_sc_hd__inv_1
+
+* centre-current loop near its working point, and more Newton steps
+.nodeset v(xcmfb.int)=0.8 v(vctl)=0.72
+.option itl1=500 itl6=500
 
 * differential output current, 1 V per uA
 HP     idp    0      VSP  1meg
