@@ -181,3 +181,46 @@ capacitors gives the fastest rings of the crossings, although the
 transistors are no faster than at the fast corner. The fast corner itself
 was not run here. The tap clocks of rd_control must be constrained at no
 less than the higher of this figure and the fast corner's.
+
+
+6. Centre-current loop
+----------------------
+
+rd_cmfb was run at slow_passives_low, the crossing of ss, 1.62 V and -40 C
+with low resistors and capacitors, once for each of its benches. The slow
+corner of the configuration is the same crossing with high passives. The
+command was the one of section 2 with ``--schematic`` added, because the drawn
+rd_gm has no VCTL port yet, so every cell was simulated from its schematic.
+The centre bench ran without mismatch.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 30 20 20
+
+   * - Bench
+     - Figure, limit
+     - slow
+     - slow_passives_low
+   * - cmfb
+     - | cmfb_ugf_khz, max 100 kHz
+       | cmfb_pm_deg, min 60 deg
+       | cmfb_gm_db, min 10 dB
+     - | 73.44, met
+       | 86.14, met
+       | 29.18, met
+     - | 92.55, met
+       | 84.89, met
+       | 27.18, met
+   * - centre
+     - centre_dev_pct, -15 to 15 %
+     - 1.46, met
+     - 1.46, met
+   * - startup
+     - settle_us, max 20 us
+     - 21.78, missed
+     - 21.56, missed
+
+The low capacitors raise the loop's unity gain to 92.55 kHz, the closest
+margin of the loop rows. Start-up misses its row at both crossings, because
+the loop settles from a centre current near 3.1 uA after the bias comes up.
+
