@@ -188,10 +188,11 @@ less than the higher of this figure and the fast corner's.
 
 rd_cmfb was run at slow_passives_low, the crossing of ss, 1.62 V and -40 C
 with low resistors and capacitors, once for each of its benches. The slow
-corner of the configuration is the same crossing with high passives. The
-command was the one of section 2 with ``--schematic`` added, because the drawn
-rd_gm has no VCTL port yet, so every cell was simulated from its schematic.
-The centre bench ran without mismatch.
+corner of the configuration is the same crossing with high passives, and its
+figures come from ``signoff sim signoff/ring_diffuse.toml BENCH --corner slow
+--schematic``. The crossing was run with the command of section 2 with
+``--schematic`` and ``--samples 0`` added. The drawn rd_gm has no VCTL port
+yet, so every cell was simulated from its schematic.
 
 .. list-table::
    :header-rows: 1
