@@ -36,8 +36,9 @@ XCI    INT    VSS   sky130_fd_pr__cap_mim_m3_1 w=40 l=40                        
 * start-up
 * Lifts INT to the trim drive's threshold while the drive carries no current,
 * as after the bias overshoot, which drains INT through the reference. Off
-* once the drive conducts, a few pA at the fast corner.
-XMST   VDD    PX    INT    VSS  sky130_fd_pr__nfet_01v8      w=0.42  l=4    ad=0.1218 as=0.1218 pd=1.42    ps=1.42
+* once the drive conducts, 17 pA at the fast corner. Low Vt, because a
+* standard device lifted INT too little at the slow corner.
+XMST   VDD    PX    INT    VSS  sky130_fd_pr__nfet_01v8_lvt  w=0.42  l=4    ad=0.1218 as=0.1218 pd=1.42    ps=1.42
 
 * trim gate drive
 * A fixed 0.6 uA and 0.33 uA from INT feed a half sink unit, which the four
