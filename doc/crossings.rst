@@ -181,3 +181,47 @@ capacitors gives the fastest rings of the crossings, although the
 transistors are no faster than at the fast corner. The fast corner itself
 was not run here. The tap clocks of rd_control must be constrained at no
 less than the higher of this figure and the fast corner's.
+
+
+6. Centre-current loop
+----------------------
+
+rd_cmfb was run at slow_passives_low, the crossing of ss, 1.62 V and -40 C
+with low resistors and capacitors, once for each of its benches. The slow
+corner of the configuration is the same crossing with high passives, and its
+figures come from ``signoff sim signoff/ring_diffuse.toml BENCH --corner slow
+--schematic``. The crossing was run with the command of section 2 with
+``--schematic`` and ``--samples 0`` added. The drawn rd_gm has no VCTL port
+yet, so every cell was simulated from its schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 30 20 20
+
+   * - Bench
+     - Figure, limit
+     - slow
+     - slow_passives_low
+   * - cmfb
+     - | cmfb_ugf_khz, max 100 kHz
+       | cmfb_pm_deg, min 60 deg
+       | cmfb_gm_db, min 10 dB
+     - | 73.44, met
+       | 86.14, met
+       | 29.20, met
+     - | 92.55, met
+       | 84.90, met
+       | 27.20, met
+   * - centre
+     - centre_dev_pct, -15 to 15 %
+     - 1.46, met
+     - 1.46, met
+   * - startup
+     - settle_us, max 20 us
+     - 19.99, met
+     - 17.71, met
+
+The low capacitors raise the loop's unity gain to 92.55 kHz, the closest
+margin of the loop rows after start-up at the slow corner, which settles
+14 ns inside its 20 us.
+
