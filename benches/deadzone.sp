@@ -3,6 +3,7 @@
 .include $ROOT/spice/rd_gm.spice
 .include $ROOT/spice/rd_demod.spice
 .include $ROOT/spice/rd_cco_pair.spice
+.include $ROOT/spice/rd_cmfb.spice
 
 * The smallest level is about 2 nA, a ten-thousandth of the pair current,
 * and at reltol=1e-4 the swap-corrected count at that level read 0.04 counts
@@ -55,11 +56,12 @@ XBSWAP swapi  0  0  vdd  vdd  swap  sky130_fd_sc_hd__buf_2
 * readout core
 *------------------------------------------------------------------------------
 XBIAS  vdd    0  ibias  vbp  vbpc  vbn  vbnc                          rd_bias
-XGM    vdd    0  inp  inn  vbp  vbpc  vbn  vbnc  outp  outn           rd_gm
+XGM    vdd    0  inp  inn  vbp  vbpc  vbn  vbnc  vctl  outp  outn     rd_gm
 XDEMOD vdd    0  ref0  ref45  sel  swap  outp  outn  iad  ibd         rd_demod
 VSENSA iad    ia     0
 VSENSB ibd    ib     0
 XCCO   vdd    0  ia  ib  osca0 osca1 osca2 oscb0 oscb1 oscb2          rd_cco_pair
+XCMFB  vdd    0  ia  ib  vbp  vbpc  vbn  vctl                         rd_cmfb
 
 * oscillator loads, the crossing inverters of the logic and their routing
 XLA0   osca0  0  0  vdd  vdd  osca0n  sky130_fd_sc_hd__inv_1
@@ -77,6 +79,10 @@ CRB2   oscb2  0  40f
 
 * ring start, one stage of each ring held low for the operating point
 .ic v(xcco.n0a)=0 v(xcco.n1b)=0
+
+* centre-current loop near its working point, and more Newton steps
+.nodeset v(xcmfb.int)=0.8 v(vctl)=0.72
+.option itl1=500 itl6=500
 
 *------------------------------------------------------------------------------
 * analysis

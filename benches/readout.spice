@@ -33,6 +33,10 @@ RHOLD  hold_src hold   1k
 * from a supply ramp is the start-up bench's.
 .ic v(xdut.xcco.n0a)=0 v(xdut.xcco.n0b)=0
 
+* centre-current loop near its working point, and more Newton steps
+.nodeset v(xdut.xcmfb.int)=0.8 v(xdut.vctl)=0.72
+.option itl1=500 itl6=500
+
 * ETF phase kept as a node for the record
 VPHASE phase  0  {etf_phase}
 

@@ -381,9 +381,13 @@ XDEMOD vdd 0 ref0 ref45 sel swap outp outn iad ibd rd_demod
 VSENSA iad    ia     0
 VSENSB ibd    ib     0
 XCCO   vdd 0 ia ib osca0 osca1 osca2 oscb0 oscb1 oscb2 rd_cco_pair
-XCMFB  vdd 0 ia ib vbp vbpc vctl rd_cmfb
+XCMFB  vdd 0 ia ib vbp vbpc vbn vctl rd_cmfb
 {loads}
 {RING_START.format(prefix="xcco.")}
+
+* centre-current loop near its working point, and more Newton steps
+.nodeset v(xcmfb.int)=0.8 v(vctl)=0.72
+.option itl1=500 itl6=500
 
 * current into ring A less ring B, 1 V per uA
 HA     ida    0      VSENSA  1meg
