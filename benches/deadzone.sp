@@ -9,6 +9,10 @@
 * (15 %) above a run at 1e-5.
 .option reltol=1e-5
 
+* KLU factors the matrix faster than Sparse. It is set in the transient decks
+* and not in the configuration, because .noise fails with it.
+.option klu
+
 *------------------------------------------------------------------------------
 * supplies
 *------------------------------------------------------------------------------

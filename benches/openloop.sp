@@ -12,6 +12,10 @@
 * fell by a third.
 .option bypass=1
 
+* KLU factors the matrix faster than Sparse. It is set in the transient decks
+* and not in the configuration, because .noise fails with it.
+.option klu
+
 VHOLD  hold_src 0  {vdd}
 
 .control
