@@ -16,6 +16,10 @@
 * and not in the configuration, because .noise fails with it.
 .option klu
 
+* HOLD throughout. Windows 1 and 2, which the logic holds after reset, are
+* counted as well. Their words carry the rings' whole difference, because
+* the mismatch register loads at the end of window 2, and it cancels in
+* each swap pair.
 VHOLD  hold_src 0  {vdd}
 
 .control
@@ -24,7 +28,7 @@ set wr_singlescale
 set wr_vecnames
 save v(bit) v(swap) v(strobe) v(word0) v(word1) v(word2) v(word3) v(word4) v(word5) v(phase)
 save v(xdut.osca0) v(xdut.osca1) v(xdut.osca2) v(xdut.oscb0) v(xdut.oscb1) v(xdut.oscb2)
-tran 50n 253.5u 0 2n
+tran 50n 228.5u 0 2n
 
 * ring taps at every time point, for counts between edges
 let suma = v(xdut.osca0) + v(xdut.osca1) + v(xdut.osca2)

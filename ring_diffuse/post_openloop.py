@@ -9,7 +9,7 @@ import numpy as np
 
 from ring_diffuse import counts, estimator, waveform
 
-WINDOWS = range(3, 19)
+WINDOWS = range(1, 17)   # from the first window after reset
 PAIR_TOLERANCE = 3.0     # counts a HOLD swap pair may differ from the ring edges
 
 
