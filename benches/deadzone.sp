@@ -6,8 +6,11 @@
 
 * The smallest level is about 2 nA, a ten-thousandth of the pair current,
 * and at reltol=1e-4 the swap-corrected count at that level read 0.04 counts
-* (15 %) above a run at 1e-5.
-.option reltol=1e-5
+* (15 %) above a run at 1e-5. It is the time step that needs the tighter
+* tolerance, so trtol keeps the step of reltol=1e-5 and Newton stops at 1e-4.
+* Over the first level this moved the count by 0.001 and saved an eighth of
+* the CPU time.
+.option reltol=1e-4 trtol=0.7
 
 * KLU factors the matrix faster than Sparse. It is set in the transient decks
 * and not in the configuration, because .noise fails with it.
