@@ -137,6 +137,77 @@ figure names the run that gave it.
    30 offset samples about 26 CPU minutes together and the flow 8. The row
    loop_cpu_time in signoff/pending keeps it open.
 
+3.5 Long decks against the 60-minute run
+   Each lever was measured on the decks that signoff wrote for the drawn
+   core (signoff sim signoff/ring_diffuse.toml loop --corner slow --at
+   etf_phase=40, and deadzone --corner typical), cut to a fixed length and
+   run with plain ngspice -b on one thread with rusage all. The CPU times
+   below are ngspice's analysis time on this eight-core machine at a load
+   average of 3 to 6, before and after run back to back, and each lever was
+   checked against a run of the same cut at reltol=1e-4.
+
+   KLU is kept in the loop, openloop and dead-zone decks. A 30 us cut of the
+   slow loop deck took 83.4 s against 101.3 s, with a supply of 51.974 uA
+   against 51.968 uA. A 79 us cut of the openloop deck took 194.3 s against
+   240.3 s at slow and 268.4 s against 338.4 s at typical. The whole slow
+   openloop deck read 22.03 counts a period with KLU against 21.77 at
+   reltol=1e-4, and the deck without KLU had read 21.94 in the whole run.
+   The whole slow loop deck at 40 deg read a phase error of +1.13 deg with
+   a residue of 7 counts, against +0.37 deg and 0 at reltol=1e-4 and
+   +0.81 deg in the whole run without KLU. By its residue the KLU run lies
+   0.44 counts a window from the reltol=1e-4 run, over the 0.3 allowed,
+   but the deck without KLU already lies about 0.37 away (0.44 deg at about
+   1.2 deg a count a window), and KLU moves the figure from it by 0.31 deg.
+   The error is the deck's own tolerance, not the solver's.
+   The dead-zone deck gained little: a 26.7 us cut over the first level
+   took 244.7 s against 251.1 s, with the count at -0.3386 against -0.3379.
+
+   A trtol of 5 in place of the 1 that ngspice sets beside XSPICE devices
+   was dropped. With KLU the 79 us slow cut took 115.9 s against 194.3 s, and
+   trtol values of 3 and 7 took 173.5 s and 114.9 s. Over four windows the
+   counts stayed within 0.15 of the reltol=1e-4 run at trtol 3 and 5, but
+   the whole slow openloop deck at trtol 5 read 22.23 counts a period
+   against 21.77, and the whole slow loop deck at 40 deg read a phase error
+   of +1.92 deg with a residue of 14 counts, against +0.37 deg and 0 at
+   reltol=1e-4. At trtol 3 the whole loop deck took 653.4 s against 848.6 s
+   with KLU alone and read +1.67 deg with a residue of 12, so it was dropped
+   too. Four windows do not resolve a bias of 0.3 counts, because the
+   deck's own tolerance scatters a window's count by up to 0.6. At
+   reltol=1e-4 a trtol of 7 left the whole slow openloop deck at 21.81
+   counts a period with a scatter of 0.05 a window, in 790.8 s against
+   1196.5 s at trtol 1 and 712.1 s for the deck at its own tolerance with
+   KLU, so that setting would make the decks more exact at about the same
+   cost, and not cheaper.
+
+   The openloop deck now counts its 16 HOLD windows from the first after
+   reset, which ends it at 228.5 us in place of 253.5 us. At reltol=1e-4 the
+   first two swap pairs read 21.84 and 21.74 counts a window at slow and
+   34.34 and 34.45 at typical. The words of windows 1 and 2 carry the whole
+   ring difference, which cancels in their pair. The loop deck keeps its
+   four HOLD windows. With one HOLD pair its record would hold the raw words
+   of windows 1 and 2, which the estimator refuses once the mismatch passes
+   about 10 counts, since it unwraps them about the mismatch-free gain.
+
+   The dead-zone deck now stops Newton at reltol=1e-4 with trtol at 0.7, so
+   its time step is that of reltol=1e-5. The cut took 214.3 s against
+   251.1 s with the same time points, and the count read -0.3372. Bypassing
+   quiet devices was dropped, because it moved ring A by 2.4 counts in the
+   first window and the count to -0.284. Shorter windows or fewer levels
+   were not tried. At the smallest level the rings' phase moves by about
+   22 deg of a ring cycle a window, so the pull between them is taken over
+   that span of their relative phase, as in a loop window, and a shorter
+   window would take it over less.
+
+   The order in which the runs start matters as much. signoff run starts
+   them eight at once in the order of the rows, the locked file's first,
+   so the fast openloop deck waits for the first deck to end, and the
+   dead-zone deck, which a project row asks for, waits behind about a
+   hundred shorter runs. With each deck's time in the whole run scaled by
+   the kept levers above, a model of that order has the dead-zone deck
+   start at about 40 minutes and the run end at about 66, to which the two
+   cell configurations that the Makefile runs first add their own time.
+   Started longest first, the same runs would end at about 54 minutes.
+
 4. Demodulator
 --------------
 
