@@ -176,8 +176,9 @@ figure names the run that gave it.
    reltol=1e-4 a trtol of 7 left the whole slow openloop deck at 21.81
    counts a period with a scatter of 0.05 a window, in 790.8 s against
    1196.5 s at trtol 1 and 712.1 s for the deck at its own tolerance with
-   KLU, so that setting would make the decks more exact at about the same
-   cost, and not cheaper.
+   KLU. The whole slow loop deck at that setting, however, read +1.00 deg
+   with a residue of 6 in 867.8 s, so it is neither cheaper nor within 0.3
+   counts a window on the loop.
 
    The openloop deck now counts its 16 HOLD windows from the first after
    reset, which ends it at 228.5 us in place of 253.5 us. At reltol=1e-4 the
