@@ -12,10 +12,6 @@
 * fell by a third.
 .option bypass=1
 
-* KLU factors the matrix faster than Sparse. It is set in the transient decks
-* and not in the configuration, because .noise fails with it.
-.option klu
-
 * HOLD over windows 1 to 4. The logic takes HOLD through two REF45 falling
 * flops, so it is released between window 2's start at 35.94 us and window
 * 3's at 48.44 us, and window 5 converts from 73.44 us.

@@ -146,7 +146,8 @@ figure names the run that gave it.
    average of 3 to 6, before and after run back to back, and each lever was
    checked against a run of the same cut at reltol=1e-4.
 
-   KLU is kept in the loop, openloop and dead-zone decks. A 30 us cut of the
+   KLU is kept in the openloop and dead-zone decks and was dropped from the
+   loop deck. A 30 us cut of the
    slow loop deck took 83.4 s against 101.3 s, with a supply of 51.974 uA
    against 51.968 uA. A 79 us cut of the openloop deck took 194.3 s against
    240.3 s at slow and 268.4 s against 338.4 s at typical. The whole slow
@@ -158,7 +159,8 @@ figure names the run that gave it.
    0.44 counts a window from the reltol=1e-4 run, over the 0.3 allowed,
    but the deck without KLU already lies about 0.37 away (0.44 deg at about
    1.2 deg a count a window), and KLU moves the figure from it by 0.31 deg.
-   The error is the deck's own tolerance, not the solver's.
+   Most of the error is the deck's own tolerance, but KLU on the loop deck
+   fails the 0.3-count test all the same, so the loop deck keeps Sparse.
    The dead-zone deck gained little: a 26.7 us cut over the first level
    took 244.7 s against 251.1 s, with the count at -0.3386 against -0.3379.
 
