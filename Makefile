@@ -6,7 +6,7 @@ BUILD     := $(ROOT)/build
 RTL_BUILD := $(BUILD)/rtl
 RTL_SRC   := $(ROOT)/rtl/rd_control_ng.v $(ROOT)/rtl/rd_control.sv
 CONFIG    := signoff/ring_diffuse.toml
-CONFIGS   := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+CELL_CONFIGS := $(filter-out $(CONFIG) %.limits.toml,$(wildcard signoff/*.toml))
 PYTHON    ?= python3
 
 .PHONY: all rtl layout snapshot plots test pytest signoff demo lock clean
@@ -54,13 +54,23 @@ test: layout pytest signoff
 pytest: rtl
 	$(PYTHON) -m pytest -q tests
 
-# Every configuration runs even when one before it fails, and the make fails
-# if any of them did.
+# The readout's long decks set the run's time, so its configuration starts
+# at once on every core, and the drawn cells' configurations run beside it on
+# one core each, their output printed when they end. Every configuration runs
+# even when another fails, and the make fails if any of them did.
 signoff: rtl layout
-	@status=0; \
-	for config in $(CONFIGS); do \
+	@mkdir -p $(BUILD)
+	@status=0; pids=""; \
+	for config in $(CELL_CONFIGS); do \
+	    signoff run $$config -j 1 > $(BUILD)/$$(basename $$config .toml).signoff.log 2>&1 & \
+	    pids="$$pids $$!"; \
+	done; \
+	echo "signoff run $(CONFIG)"; \
+	signoff run $(CONFIG) || status=1; \
+	for pid in $$pids; do wait $$pid || status=1; done; \
+	for config in $(CELL_CONFIGS); do \
 	    echo "signoff run $$config"; \
-	    signoff run $$config || status=1; \
+	    cat $(BUILD)/$$(basename $$config .toml).signoff.log; \
 	done; \
 	echo "signoff/pending:"; \
 	cat signoff/pending; \
