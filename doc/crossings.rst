@@ -182,6 +182,16 @@ transistors are no faster than at the fast corner. The fast corner itself
 was not run here. The tap clocks of rd_control must be constrained at no
 less than the higher of this figure and the fast corner's.
 
+Once rd_cmfb held the rings' centre current, the cco bench was extended to
+sweep the range about a centre current 15 % high, the 3 sigma spread that
+the centre rows allow, and it was run once more at fast_low_supply on the
+redrawn ring pair (signoff sim benches/crossings.toml cco --corner
+fast_low_supply -j 1). At 145 % of I0 the rings reached 6.932 and
+6.925 MHz, and at 145 % of the high extreme 7.933 MHz. The tap clocks of
+rd_control are now constrained at 7.93 MHz (a 125 ns period), and the flow
+met it with 2.50 ns of setup slack at ss_100C_1v60 and 4.10 ns at
+ff_n40C_1v95 (signoff sim signoff/ring_diffuse.toml flow).
+
 
 6. Centre-current loop
 ----------------------

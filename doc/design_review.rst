@@ -263,3 +263,80 @@ the six findings with the fix taken and the test or run that covers each.
        one ring's taps and the other's input pulls the rings while they run
        at one frequency (doc/failures.rst, 7.3). The fix is a redrawn ring
        pair, and the row stays in signoff/pending.
+
+4. Review of the centre-current loop and ring isolation
+-------------------------------------------------------
+
+The plan's centre-current loop, the redrawn ring pair and the CI budget were
+reviewed before design work by a reviewer who had no part in them. The table
+below keeps the five findings with the fix taken and the run that covers
+each.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 32 8 28 27
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR20
+     - A coupling limit set per net pair would pass while the dead-zone row
+       fails. Each of IA, IB, PBA and PBB saw about 0.2 fF from the other
+       ring's full-swing nets, spread over pairs of 0.05 to 0.1 fF, and that
+       sum gave 0.6 counts a window.
+     - high
+     - The limit is the sum from the other ring's full-swing nets into each
+       of the four nets, below 0.01 fF. The rings are drawn in two halves,
+       each with its own tracks between grounded shields and grounded walls
+       at the centre (doc/failures.rst, 6.5).
+     - ring_diffuse/coupling.py on the extracted ring pair reads 0 fF into
+       each of the four nets. Row oscillator_deadzone on the drawn core
+       with rd_cmfb in the chain.
+   * - DR21
+     - rd_cmfb is a path between the rings that extraction cannot see. Each
+       edge of ring A kicks IA through its own starving devices, and a loop
+       with 0.5 MHz unity gain passes about 6 % of it to ring B through
+       VCTL.
+     - high
+     - Unity-gain frequency at 100 kHz or below, with its 3.2 pF integrator
+       on an internal node behind a 4 to 1 fold; rd_cmfb in the dead-zone
+       deck and every chain deck.
+     - rows cmfb_unity_gain, cmfb_phase_margin and cmfb_gain_margin at every
+       corner; row oscillator_deadzone with rd_cmfb in the chain; row
+       startup.
+   * - DR22
+     - A centre-current tolerance of 25 % at 3 sigma does not fit the
+       signal's absolute current, which takes 0.58 to 0.68 uA of a ring
+       whatever I0 is, and a ring at 2.5 uA peaks past the 6.93 MHz the
+       logic was timed for.
+     - high
+     - 15 % at 3 sigma and at every corner. The cco bench repeats its range
+       sweep about a centre current 15 % low and 15 % high, and the tap
+       clocks are constrained at the highest frequency a ring reaches there
+       at ff, 1.62 V and 125 C (7.93 MHz, doc/crossings.rst).
+     - rows centre_current, centre_current_mismatch (30 fixed seeds),
+       centre_current_spread_running, oscillator_range_low_a/b and
+       oscillator_range_high_a/b; the flow bench's slack rows at 125 ns.
+   * - DR23
+     - An lvt PMOS amplifier sensing the ring inputs has no headroom at
+       1.62 V. With its gates at 0.62 to 0.68 V its tail is left 0.17 to
+       0.34 V, and starved it would leave VCTL at 0 and I0 near 6 uA.
+     - high
+     - Current sensing: NMOS units with their gates on IA and IB copy the
+       rings' currents, a PMOS mirror folds their sum four to one against a
+       reference of sink units on VBN, and the difference integrates.
+     - cmfb, centre and startup benches at the three corners and at ss,
+       1.62 V, -40 C (doc/crossings.rst).
+   * - DR24
+     - The CI budget was set per deck alone, while the whole run shares
+       eight cores and slows each deck by about 1.5.
+     - high
+     - The budget is the whole .ci/run's wall time on eight cores and the
+       long decks' CPU time as a ratio on one machine. KLU in the openloop
+       and dead-zone decks, the openloop deck counting from the first window
+       after reset, the dead-zone deck's Newton tolerance, and the readout's
+       configuration started first with the drawn cells beside it
+       (doc/failures.rst, 3.5).
+     - the README's time table and signoff/pending (loop_cpu_time).
