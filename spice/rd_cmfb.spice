@@ -34,11 +34,18 @@ XMN3   N3     VBN   VSS    VSS  sky130_fd_pr__nfet_01v8      w=4     l=9    ad=1
 XCI    INT    VSS   sky130_fd_pr__cap_mim_m3_1 w=40 l=40                                                      $ 3.2 pF, unity gain near 85 kHz
 
 * start-up
-* Lifts INT to the trim drive's threshold while the drive carries no current,
-* as after the bias overshoot, which drains INT through the reference. Off
-* once the drive conducts, 17 pA at the fast corner. Low Vt, because a
-* standard device lifted INT too little at the slow corner.
-XMST   VDD    PX    INT    VSS  sky130_fd_pr__nfet_01v8_lvt  w=0.42  l=4    ad=0.1218 as=0.1218 pd=1.42    ps=1.42
+* Charges INT from a VBP unit until a copy of the drive pair on INT sinks
+* XMPR's current, at 0.70 V on INT at slow, 0.61 V at typical and 0.52 V at
+* fast, 0.1 to 0.27 V below the working point. There the drive passes a few
+* nA, so a sample whose loop balances lower is held off balance by about 1 %
+* at most.
+XMSL   PS     VBP   VDD    VDD  sky130_fd_pr__pfet_01v8      w=4     l=1    ad=1.16   as=1.16   pd=8.58    ps=8.58     $ about 2 uA, INT up within 1.5 us of the bias
+XMST   INT    Q     PS     VDD  sky130_fd_pr__pfet_01v8      w=1     l=1    ad=0.29   as=0.29   pd=2.58    ps=2.58
+XMPR   DET    VBP   VDD    VDD  sky130_fd_pr__pfet_01v8      w=0.42  l=8    ad=0.1218 as=0.1218 pd=1.42    ps=1.42     $ 0.06 to 0.11 uA, the detector's whole supply
+XMR0   DET    INT   R1     VSS  sky130_fd_pr__nfet_01v8_lvt  w=0.42  l=8    ad=0.1218 as=0.1218 pd=1.42    ps=1.42     $ copy of XMV0 and XMV1
+XMR1   R1     INT   VSS    VSS  sky130_fd_pr__nfet_01v8_lvt  w=0.42  l=8    ad=0.1218 as=0.1218 pd=1.42    ps=1.42
+XMPI   Q      VBP   VDD    VDD  sky130_fd_pr__pfet_01v8      w=0.42  l=1    ad=0.1218 as=0.1218 pd=1.42    ps=1.42     $ holds XMST off at zero current once DET is low
+XMNI   Q      DET   VSS    VSS  sky130_fd_pr__nfet_01v8      w=0.42  l=1    ad=0.1218 as=0.1218 pd=1.42    ps=1.42
 
 * trim gate drive
 * A fixed 0.6 uA and 0.33 uA from INT feed a half sink unit, which the four
@@ -63,4 +70,8 @@ CW7    VM     VSS   1f
 CW8    PX     VSS   2f
 CW9    FM     VSS   1f
 CW10   VCTL   VSS   10f
+CW11   PS     VSS   1f
+CW12   Q      VSS   1f
+CW13   DET    VSS   1f
+CW14   R1     VSS   1f
 .ends
