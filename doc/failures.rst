@@ -350,7 +350,7 @@ figure names the run that gave it.
    window mean of the input, not its instantaneous value. This is also a
    path by which the rings can pull each other.
 
-7.3 Offset on the drawn core in the dead-zone bench (open)
+7.3 Offset on the drawn core in the dead-zone bench
    On the schematic the dead-zone bench read 0.365, 0.729, 1.459 and 2.918
    swap-corrected counts at 0.11 to 0.92 % of I0, 0.046 % off a line
    through zero (signoff sim deadzone --corner typical --schematic). With
@@ -404,6 +404,12 @@ figure names the run that gave it.
    a new extraction and the whole run, which did not fit this run's time.
    The row stays in signoff/pending with 225.5 % as its best figure.
 
+   The ring pair was then redrawn with the rings in two halves, each with
+   its own tracks between grounded shields (6.5), and rd_cmfb joined the
+   chain. On that drawn core the row read 2.825 % (counts 0.317, 0.653,
+   1.292 and 2.607 at 0.112 to 0.919 % of I0; signoff sim deadzone at
+   typical, reltol=1e-5), and 2.974 % with the deck's present Newton
+   tolerance and KLU (3.5), so the row is met and has left signoff/pending.
 
 8. Model
 --------
@@ -431,7 +437,7 @@ figure names the run that gave it.
    run. The gain is a pure function of phase and reference, so it is now
    cached.
 
-8.4 Ring centre current under mismatch (open)
+8.4 Ring centre current under mismatch
    The offset command measures each mismatch sample's chain of rd_bias,
    rd_gm, rd_demod and rd_cco_pair. In the whole .ci/run of commit 4fe78f3
    the rings' centre current read 1.82 uA mean with a sigma of 0.54 uA
@@ -453,5 +459,58 @@ figure names the run that gave it.
    centre would pass the 6.93 MHz that the logic's tap clocks are timed
    for. The fix is to set the rings' centre current by a loop or by a sink
    that copies the pair's own tail, so that it no longer rests on the match
-   of two mirror chains. The item ring_current_mismatch stays in
+   of two mirror chains. The item ring_current_mismatch stood in
    signoff/pending.
+
+   rd_cmfb now holds the centre current (9.1). With rd_gm and rd_cco_pair
+   drawn, the centre bench read -2.94 % against 2 uA at typical and -12.18
+   to +4.90 % at 3 sigma about the mean of 30 fixed seeds (signoff sim
+   centre at typical). The offset command's chain deck, with the rings
+   running and the switches commutating, read 1.868 uA (-6.6 %) without
+   mismatch (signoff sim offset --samples 0 at typical), 3.7 % below the
+   bench's operating point with the switches held. The cause of that
+   difference was not isolated. The item ring_current_mismatch has left
+   signoff/pending.
+
+9. Centre-current loop
+----------------------
+
+9.1 Reference from one PMOS unit
+   The first rd_cmfb compared the sensed sum with a cascoded PMOS unit on
+   VBP and VBPC, as planned. Over 30 fixed seeds at typical the centre
+   current spread by about 20 % at 3 sigma, and by 17 % once the sense and
+   fold were enlarged, against 15 %. The reference unit mirrors rd_bias's
+   single PMOS diode, whose own mismatch is a 2.3 % sigma. The reference is
+   now four sink units in series on VBN, which match the bias diode's
+   units, and the spread fell to a sigma of 2.9 % (signoff sim centre at
+   typical on the schematic). The integrator capacitor sits on an internal
+   node behind a 4 to 1 fold, because at the trim units' 70 uS a
+   capacitor on VCTL would need 12 to 25 pF for the same unity gain.
+
+9.2 Start-up at the limit
+   The first start-up device of rd_cmfb, an lvt follower from the drive's
+   mirror node, lifted the integrator only to the drive's threshold. At the
+   end of the supply ramp VCTL sat 27 mV low at slow, the rings' centre
+   current overshot to 4.3 uA and decayed with the loop's 2.5 us time
+   constant, and the start-up row read 19.775 us against 20 (signoff sim
+   startup at slow, drawn core). The follower is replaced by a PMOS
+   precharge from a VBP unit, limited to about 2 uA, which a copy of the
+   drive pair switches off once the integrator reaches its working range.
+   The row then read 17.36 us at slow, 15.98 at typical, 16.44 at fast and
+   15.55 at ss, 1.62 V, -40 C with low passives, with the loop's rows
+   unchanged.
+
+9.3 Operating point with the loop closed
+   The integrator has no DC path but the loop, so ngspice's operating
+   point in the chain decks often failed to converge, and its fallback gave
+   centre currents up to 36 % off at slow in some mismatch samples. Every
+   chain deck now sets a nodeset on the integrator and VCTL and raises the
+   iteration limits, and the centre bench refuses a run whose integrator
+   drifts by 1 mV or more in its first 200 ns.
+
+9.4 Range sweep too short at the low extreme
+   The cco bench's sweep about a centre current 15 % low first kept the
+   2.5 us steps of the I0 sweep. At slow, ring A and B gave fewer than four
+   periods in the second step (1.19 uA, 1.93 MHz), and the range rows read
+   100 %. The steps are now 3.5 us and measured from 0.5 us after each
+   change, so the sweeps take 96 us.
