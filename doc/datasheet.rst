@@ -25,7 +25,13 @@ decides one bit per heater period from the sign of the accumulated count
 difference, and swaps the rings every period so that their centre-frequency
 mismatch cancels. rd_bias derives every bias from the 5 uA reference and has
 its own start-up, and rd_heater drives the low side of the heater through a
-wide nfet_01v8 switch.
+wide nfet_01v8 switch. The rings' centre current is what the pair leaves
+after its sinks, a small difference of two large currents, so rd_cmfb
+senses both rings' input currents, compares their sum with a reference from
+the bias, and trims two of the ten sink units on each side of rd_gm through
+VCTL to hold it at 2 uA. That loop acts on the common mode only, and its
+unity-gain frequency stays at 100 kHz or below so that it passes no ring's
+edge kicks to the other ring.
 
 The signal path is shown below, with the bench parts in brackets.
 
@@ -38,7 +44,7 @@ The signal path is shown below, with the bench parts in brackets.
    REF0, REF45 ------------------------------> rd_demod (reference select, swap, switches)
                                                        | IA, IB
                                                 rd_cco_pair (two current-starved 3-stage rings)
-                                                       | OSCA0-2, OSCB0-2
+                                                       | OSCA0-2, OSCB0-2    IA, IB -> rd_cmfb --VCTL--> rd_gm trim sinks
    CLK_HEAT, REF45 -------------------------> rd_control (SystemVerilog)
                                                        -> SEL SWAP BIT WORD[5:0] STROBE
 
