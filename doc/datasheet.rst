@@ -190,13 +190,13 @@ fast       ff       1.98     125       low                 1.98
 ~~~~~~~~~~~~~~~~~~~~~~
 
 The table below holds every row of the specification with its limit. Every
-figure comes from the .ci/run of commit 9c9d81d in a clean clone, which ran
+figure comes from the .ci/run of commit af63486 in a clean clone, which ran
 ``signoff run`` on the three configurations. Min and Max are the least and greatest figure over
 the corners and ETF phases that a row judges, and Typ is the typical
 corner's, the greater where two phases are judged. In the Source column,
 "core" means the blocks that the bench holds, on transistors, with rd_gm and
-rd_cco_pair simulated from their extracted layouts and every other block and
-kit cell from its schematic. "extracted" means rd_cco_pair alone from its
+rd_cco_pair simulated from their extracted layouts and every other block
+(rd_cmfb among them) and kit cell from its schematic. "extracted" means rd_cco_pair alone from its
 extracted layout, loaded by kit inverters. "model" means the numpy model
 with parameters from the block runs that its command makes at that corner,
 on the same netlists as "core", and "RTL" and "routed logic" mean rd_control
@@ -205,33 +205,36 @@ in its logic bench and reset test and after the OpenROAD flow.
 =============================  ==============  ========  ========  ========  =================  ======
 Row                            Limit           Min       Typ       Max       Source             Met
 =============================  ==============  ========  ========  ========  =================  ======
-phase_error_typical (typical)  +-2.0 deg       +0.51     +0.64     +0.64     core               yes
-phase_error                    +-4.0 deg       +0.51     +0.64     +1.06     core               yes
-supply_current (typical)       120 uA max      55.1      55.1      55.1      core               yes
-open_loop_counts               16 counts min   21.94     34.66     39.00     core               yes
-model_agreement                +-5 %           -2.66     -2.66     -2.35     model and core     yes
-oscillator_linearity_a         2 % max         0.07      0.21      0.38      extracted          yes
-oscillator_linearity_b         2 % max         0.17      0.35      0.46      extracted          yes
-input_noise (slow, 125 C)      30 nV/rtHz max  18.47               18.47     core               yes
-startup                        20 us max       10.77     10.88     11.16     core               yes
-phase_offset (3 sigma)         1.5 deg max               0.644               model              yes
-resolution                     0.4 deg max     0.106     0.120     0.182     model              yes
+phase_error_typical (typical)  +-2.0 deg       +0.51     +0.59     +0.59     core               yes
+phase_error                    +-4.0 deg       +0.51     +0.59     +1.22     core               yes
+supply_current (typical)       120 uA max      58.4      58.4      58.4      core               yes
+open_loop_counts               16 counts min   21.78     34.82     39.12     core               yes
+model_agreement                +-5 %           -3.08     -2.64     -2.64     model and core     yes
+oscillator_linearity_a         2 % max         0.11      0.25      0.39      extracted          yes
+oscillator_linearity_b         2 % max         0.13      0.24      0.40      extracted          yes
+input_noise (slow, 125 C)      30 nV/rtHz max  18.48               18.48     core               yes
+startup                        20 us max       15.98     15.98     17.36     core               yes
+phase_offset (3 sigma)         1.5 deg max               0.561               model              yes
+resolution                     0.4 deg max     0.093     0.113     0.175     model              yes
 density_monotonic              1 min           1         1         1         model              yes
 logic_bench (typical)          0 failures max            0                   RTL                yes
 logic_reset (typical)          0 outputs max             0                   RTL, Icarus        yes
 setup_slack_slow               0 ns min                  2.50                routed logic       yes
-hold_slack_slow                0 ns min                  0.251               routed logic       yes
+hold_slack_slow                0 ns min                  0.581               routed logic       yes
 setup_slack_fast               0 ns min                  4.10                routed logic       yes
-hold_slack_fast                0 ns min                  0.149               routed logic       yes
+hold_slack_fast                0 ns min                  0.177               routed logic       yes
 route_violations               0 max                     0                   routed logic       yes
 =============================  ==============  ========  ========  ========  =================  ======
 
 The phase error is read by the estimator from a 16-period record after four
 HOLD periods, at ETF phases of 5 and 40 deg. At the typical corner it is
-+0.51 deg at 5 deg and +0.64 deg at 40 deg, at slow +1.06 and +0.81 deg, and
-at fast +0.53 and +0.73 deg. The supply current is the mean VDD current over
-the settled conversion without the heater and the 5 uA reference, and the
-loop runs read 52.0 uA at slow and 65.4 uA at fast, where no row judges it.
++0.59 deg at 5 deg and +0.51 deg at 40 deg, at slow +1.18 and +1.03 deg, and
+at fast +0.81 and +1.22 deg. The supply current is the mean VDD current over
+the settled conversion without the heater and the 5 uA reference, with the
+3.7 uA of rd_cmfb, and the loop runs read 55.5 uA at slow and 68.3 uA at
+fast, where no row judges it. The start-up time runs from the start of the
+10 us supply ramp until the bias, the rings' centre current and both rings'
+frequencies are within 1 % of their final values.
 The open-loop gain is the mean swap-signed count difference a period over
 16 HOLD periods at 40 deg, read from the rings' interpolated tap edges. The
 noise is estimated from .noise with the switches held, because ngspice has
@@ -239,99 +242,115 @@ no periodic noise analysis.
 
 The model agreement row compares the model's open-loop gain over the same
 16 HOLD periods with the transistors' in the same command run. The model
-reads 21.42, 33.74 and 38.02 counts against 21.94, 34.66 and 39.00 at slow,
+reads 21.11, 33.90 and 38.03 counts against 21.78, 34.82 and 39.12 at slow,
 typical and fast. The phase offset is the model's mean error at 20 deg over
 eight conversions of 80 periods for each of 30 fixed mismatch samples at
 the typical corner, with the sample's pair and sink offset, injected charges,
 switch delays and ring curves from its own block runs, and the row holds the
-mean plus three sigma. The resolution is the spread of the model's error
+mean plus three sigma (mean 0.446 deg, sigma 0.038 deg). The resolution is the spread of the model's error
 about its mean over 5 to 40 deg in 2.5 deg steps, each phase with eight
 ring-frequency shifts of 1/16 count a window so that the coherent capture
 quantisation is inside the sweep, with noise and ring jitter as seeded
-sequences sized from .noise. The mean error is 0.46 deg at typical, 0.57 at
-slow and 0.46 at fast, mostly the transconductor's lag at 80 kHz, which a
-one-point trim removes, and the plain rms of the error is 0.47, 0.60 and
-0.47 deg.
+sequences sized from .noise. The mean error is 0.48 deg at typical, 0.59 at
+slow and 0.50 at fast, mostly the transconductor's lag at 80 kHz, which a
+one-point trim removes, and the plain rms of the error is 0.50, 0.61 and
+0.50 deg.
 
 The stretch rows below gate nothing and are printed for information.
 
 =============================  ==============  ========  ========  ========  =================  ======
 Row                            Limit           Min       Typ       Max       Source             Met
 =============================  ==============  ========  ========  ========  =================  ======
-oscillator_linearity_fast_a    1 % max (fast)  0.07                0.07      extracted          yes
-oscillator_linearity_fast_b    1 % max (fast)  0.17                0.17      extracted          yes
-resolution_2k                  0.4 deg max     0.160     0.171     0.276     model              yes
+oscillator_linearity_fast_a    1 % max (fast)  0.11                0.11      extracted          yes
+oscillator_linearity_fast_b    1 % max (fast)  0.13                0.13      extracted          yes
+resolution_2k                  0.4 deg max     0.157     0.167     0.258     model              yes
 =============================  ==============  ========  ========  ========  =================  ======
 
 4.2 Project rows
 ~~~~~~~~~~~~~~~~
 
-The project adds the rows below, from the same run. The first seven are
-rows of signoff/ring_diffuse.toml, and the last two are the rows of the
+The project adds the rows below, from the same run. All but the last two
+are rows of signoff/ring_diffuse.toml, and the last two are the rows of the
 drawn cells' own configurations, which also end with zero DRC errors and an
-LVS match. The transconductance row simulates rd_gm from its extracted layout
-and the blocks around it from their schematics.
+LVS match. The transconductance row simulates rd_gm from its extracted
+layout and the blocks around it from their schematics. Rows marked 3s hold
+the mean plus and minus three sigma of 30 fixed mismatch seeds at typical.
 
 =============================  ==============  ========  ========  ========  =================  ======
 Row                            Limit           Min       Typ       Max       Source             Met
 =============================  ==============  ========  ========  ========  =================  ======
-oscillator_range_a             2 % max         0.23      0.66      1.16      extracted          yes
-oscillator_range_b             2 % max         0.56      1.02      1.42      extracted          yes
-oscillator_input_tau_a         10 ns max       3.38      3.91      4.49      extracted          yes
-oscillator_input_tau_b         10 ns max       3.35      3.89      4.46      extracted          yes
-oscillator_mismatch (3 sigma)  40 % max                  23.8                extracted          yes
-demod_overlap                  0.2 ns min      0.55      0.68      0.97      core               yes
-oscillator_deadzone (typical)  20 % max                  229                 core               no
-transconductance (rd_gm)       240 uS min      254.6     316.4     333.5     extracted rd_gm    yes
-linearity_a (rd_cco_pair)      2 % max         0.07      0.21      0.37      extracted          yes
+oscillator_range_a             2 % max         0.41      0.84      1.24      extracted          yes
+oscillator_range_b             2 % max         0.42      0.83      1.23      extracted          yes
+oscillator_range_low_a         2 % max         0.35      0.78      1.16      extracted          yes
+oscillator_range_low_b         2 % max         0.36      0.78      1.17      extracted          yes
+oscillator_range_high_a        2 % max         0.47      0.90      1.26      extracted          yes
+oscillator_range_high_b        2 % max         0.46      0.91      1.27      extracted          yes
+oscillator_input_tau_a         10 ns max       3.72      3.72      5.34      extracted          yes
+oscillator_input_tau_b         10 ns max       3.72      3.72      5.41      extracted          yes
+oscillator_mismatch (3s)       40 % max        -32.7               24.8      extracted          yes
+demod_overlap                  0.2 ns min      0.55      0.69      0.93      core               yes
+oscillator_deadzone (typical)  20 % max                  2.68                core               yes
+centre_current                 +-15 %          -7.65     -2.94     +1.46     core               yes
+centre_current_mismatch (3s)   +-15 %          -12.2               +4.8      core               yes
+centre_current_spread_running  5 % max sigma             3.19                model's chain      yes
+cmfb_unity_gain                100 kHz max     72.5      83.8      84.8      core               yes
+cmfb_phase_margin              60 deg min      84.1      85.0      86.2      core               yes
+cmfb_gain_margin               10 dB min       26.9      28.0      29.3      core               yes
+transconductance (rd_gm)       240 uS min      254.6     316.4     333.7     extracted rd_gm    yes
+linearity_a (rd_cco_pair)      2 % max         0.12      0.26      0.39      extracted          yes
 =============================  ==============  ========  ========  ========  =================  ======
 
 The range rows hold each ring's linearity over 55 to 145 % of its centre
-current I0, the input range that the loop uses. The mismatch row draws 30
-fixed seeds at the typical corner, with a mean A to B difference of +0.14 %
-and a sigma of 7.90 %. The demodulator row is the shortest make-before-break
-overlap of the switch gates at 0.75 VDD, with rd_gm feeding and rd_cco_pair
-loading rd_demod.
+current I0, the input range that the loop uses, and again about a centre
+current 15 % low and 15 % high, the spread that the centre rows allow. The
+mismatch row draws 30 fixed seeds at the typical corner, with a mean A to B
+difference of -3.97 % and a sigma of 9.58 %. The demodulator row is the
+shortest make-before-break overlap of the switch gates at 0.75 VDD, with
+rd_gm feeding and rd_cco_pair loading rd_demod.
 
-The dead-zone row is missed. On the drawn ring pair the swap-corrected
-count difference at 0.1 to 0.9 % of I0 lies about 0.6 counts a window below
-the line, because the extracted coupling of 0.05 to 0.18 fF between one
-ring's taps and the other ring's input pulls the rings together while they
-run at one frequency. With the ring pair from its schematic the row reads
-1.8 % (doc/failures.rst, 7.3). In the loop the rings' mismatch and the
-signal usually keep their frequencies apart, but a part whose rings happen
-to match closely will see the pull. The ring pair has since been redrawn
-with the rings apart and shielded from each other (doc/failures.rst, 6.5),
-and the row is still to be run on it. The row stands in signoff/pending.
+The dead-zone row holds the swap-corrected count difference of the rings
+against a small differential input at 0.1 to 0.9 % of I0. It read 0.32,
+0.65, 1.29 and 2.61 counts at 0.11 to 0.92 % of I0 on the drawn core with
+rd_cmfb in the chain. The rings are drawn in two halves, each with its own
+tracks between grounded shields, and no coupling from one ring's
+full-swing nets into the other ring's IA, IB, PBA or PBB is left in the
+extracted netlist, where 0.2 fF into each had pulled the rings by about
+0.6 counts a window (doc/failures.rst, 6.5 and 7.3).
 
-The offset command also measures the rings' centre current in the chain of
-rd_bias, rd_gm, rd_demod and rd_cco_pair for each mismatch sample. Over its
-30 samples it read 1.79 uA mean with a sigma of 0.56 uA (0.83 to 3.09 uA),
-against 1.92 uA without mismatch, because the current is the difference of
-a 22 uA pair half and a 20 uA sink. At the low end the signal takes the rings
-outside the range over which the model's ring curves are fitted, and at the
-high end a ring at 145 % of its centre current would pass the 6.93 MHz at
-which the logic is timed. This is open (doc/failures.rst, 8.4).
+The centre-current rows judge rd_cmfb. The centre bench reads the rings'
+centre current at the operating point of the chain of rd_bias, rd_gm,
+rd_cmfb, rd_demod and rd_cco_pair, and its 30 seeds gave a mean of -3.68 %
+and a sigma of 2.84 % (1.787 to 2.022 uA). The offset command's chain deck
+reads it with the rings running and the switches commutating, and over its
+30 samples gave 1.883 uA mean with a sigma of 0.064 uA (1.773 to
+1.973 uA), against a sigma of 0.56 uA before rd_cmfb. The cmfb bench breaks
+the loop at VCTL and injects there in both directions.
 
 4.3 Characteristics
 ~~~~~~~~~~~~~~~~~~~
 
 The block figures below have no limit of their own. They come from the cco
 bench on the extracted rd_cco_pair in the same run, and are given for ring A.
-Ring B's frequencies lie within 0.4 % of ring A's and its gain within 0.9 %.
+Ring B's frequencies lie within 0.04 % of ring A's and its gain within
+0.1 %, since the redrawn pair is a mirror image.
 
 =================================  ========  ========  ========  ========
 Characteristic                     slow      typical   fast      Unit
 =================================  ========  ========  ========  ========
-Centre frequency at I0 = 2 uA      3.18      3.84      4.17      MHz
-Gain over 70 to 130 % of I0        1.50      1.89      2.09      MHz/uA
-Frequency at 145 % of I0           4.50      5.52      6.04      MHz
-Ring pair supply current at I0     5.1       6.7       13.4      uA
+Centre frequency at I0 = 2 uA      3.19      3.85      4.17      MHz
+Gain over 70 to 130 % of I0        1.51      1.88      2.09      MHz/uA
+Frequency at 145 % of I0           4.51      5.52      6.03      MHz
+Ring pair supply current at I0     4.9       6.4       13.1      uA
+rd_cmfb supply current             3.5       3.7       3.8       uA
 =================================  ========  ========  ========  ========
 
-The highest ring frequency over the crossings of the specified ranges is
-6.93 MHz at ff, 1.62 V and 125 C (doc/crossings.rst), and the timing
-constraint of the logic's tap clocks must cover it.
+The rd_cmfb supply current comes from the cmfb and centre benches run
+alone on the start-up design of doc/failures.rst, 9.2 (signoff sim cmfb
+centre at each corner, commit 196b5c0), not from the whole run.
+
+At 145 % of a centre current 15 % high the rings reach 5.13, 6.31 and
+6.93 MHz at slow, typical and fast, and 7.93 MHz at ff, 1.62 V and 125 C
+(doc/crossings.rst). The logic's tap clocks are constrained at 7.93 MHz.
 
 5. Plots
 --------
@@ -345,20 +364,20 @@ corner that the run holds is drawn.
 The frequency of both rings against their input current is shown below, as
 the cco bench measures it on the extracted rd_cco_pair. The shaded range is
 the one that the linearity rows fit. Run: the whole .ci/run of commit
-4fe78f3, cco bench at each corner.
+af63486, cco bench at each corner.
 
 .. image:: cco_frequency.png
 
 The input-referred noise density of rd_gm and rd_bias is shown below, from
 the noise bench at the slow corner and 125 C. It is a .noise estimate with
 the switches held, and the row reads it at 80 kHz. Run: the whole .ci/run
-of commit 4fe78f3, noise bench at the slow corner and 125 C.
+of commit af63486, noise bench at the slow corner and 125 C.
 
 .. image:: input_noise.png
 
 The density of ones of the model over the 5 to 40 deg sweep of the
 resolution command at 1 kS/s is shown below, with the density that the ETF
-gains D0 and D45 predict. Run: the whole .ci/run of commit 4fe78f3,
+gains D0 and D45 predict. Run: the whole .ci/run of commit af63486,
 resolution command at each corner.
 
 .. image:: resolution_density.png

@@ -211,6 +211,17 @@ figure names the run that gave it.
    cell configurations that the Makefile runs first add their own time.
    Started longest first, the same runs would end at about 54 minutes.
 
+   The Makefile now starts the readout's configuration first on every core
+   and runs the two drawn cells' configurations beside it on one core each.
+   The whole .ci/run of commit af63486, with rd_cmfb in every chain deck and
+   the longer cco sweep, took 52.8 minutes of wall time and 276.6 CPU
+   minutes on this machine. The loop decks took 21 to 29 minutes each,
+   the openloop commands 15 to 19 and the dead-zone deck 18, which started
+   after the locked rows' runs and set the end. The 60 minutes are met on
+   eight cores, but the loop and openloop decks are not a third cheaper,
+   and two cores would need about 140 minutes, so loop_cpu_time stays in
+   signoff/pending.
+
 4. Demodulator
 --------------
 
