@@ -196,42 +196,48 @@ ff_n40C_1v95 (signoff sim signoff/ring_diffuse.toml flow).
 6. Centre-current loop
 ----------------------
 
-rd_cmfb was run at slow_passives_low, the crossing of ss, 1.62 V and -40 C
-with low resistors and capacitors, once for each of its benches. The slow
-corner of the configuration is the same crossing with high passives, and its
-figures come from ``signoff sim signoff/ring_diffuse.toml BENCH --corner slow
---schematic``. The crossing was run with the command of section 2 with
-``--schematic`` and ``--samples 0`` added. The drawn rd_gm has no VCTL port
-yet, so every cell was simulated from its schematic.
+rd_cmfb was run at the two crossings at 1.62 V, once for each of its
+benches, with rd_gm and rd_cco_pair from their extracted layouts. The slow
+column is the configuration's slow corner, the same crossing with high
+passives, from the whole .ci/run of commit af63486. The crossings were run
+with ``signoff sim benches/crossings.toml cmfb centre --corner
+slow_passives_low,fast_low_supply --samples 0 -j 2`` on commit 51ed4ca, and
+the start-up with ``signoff sim benches/crossings.toml startup --corner
+slow_passives_low -j 1`` on the start-up design of commit 196b5c0.
 
 .. list-table::
    :header-rows: 1
-   :widths: 30 30 20 20
+   :widths: 28 24 16 16 16
 
    * - Bench
      - Figure, limit
      - slow
      - slow_passives_low
+     - fast_low_supply
    * - cmfb
      - | cmfb_ugf_khz, max 100 kHz
        | cmfb_pm_deg, min 60 deg
        | cmfb_gm_db, min 10 dB
-     - | 73.44, met
-       | 86.14, met
-       | 29.20, met
-     - | 92.55, met
-       | 84.90, met
-       | 27.20, met
+     - | 72.53, met
+       | 86.16, met
+       | 29.35, met
+     - | 92.62, met
+       | 84.80, met
+       | 27.15, met
+     - | 80.80, met
+       | 84.37, met
+       | 27.02, met
    * - centre
      - centre_dev_pct, -15 to 15 %
      - 1.46, met
      - 1.46, met
+     - -4.99, met
    * - startup
      - settle_us, max 20 us
-     - 19.99, met
-     - 17.71, met
+     - 17.36, met
+     - 15.55, met
+     - not run
 
-The low capacitors raise the loop's unity gain to 92.55 kHz, the closest
-margin of the loop rows after start-up at the slow corner, which settles
-14 ns inside its 20 us.
+The low capacitors raise the loop's unity gain to 92.62 kHz, the closest
+margin of the loop rows.
 
