@@ -270,7 +270,8 @@ the six findings with the fix taken and the test or run that covers each.
 The plan's centre-current loop, the redrawn ring pair and the CI budget were
 reviewed before design work by a reviewer who had no part in them. The table
 below keeps the five findings with the fix taken and the run that covers
-each.
+each. Every row named there was met in the whole .ci/run of commit af63486,
+and the README gives its figures.
 
 .. list-table::
    :header-rows: 1
