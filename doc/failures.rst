@@ -483,6 +483,15 @@ figure names the run that gave it.
    difference was not isolated. The item ring_current_mismatch has left
    signoff/pending.
 
+   In the whole .ci/run of commit af63486 the offset command's 30 samples,
+   with the rings running, read a mean of -5.86 % and a sigma of 3.19 %
+   (1.773 to 1.973 uA), so the mean less three sigma lies at -15.4 %, just
+   past the 15 % about which the cco bench sweeps the rings' range. The
+   centre rows judge the operating point, where the same seeds lie within
+   -12.2 and +4.8 % at three sigma. The range rows at the low extreme read
+   at most 1.17 % against 2 %, so the extra 0.4 % of centre current is not
+   expected to matter, but it was not simulated.
+
 9. Centre-current loop
 ----------------------
 
