@@ -261,8 +261,9 @@ the six findings with the fix taken and the test or run that covers each.
        transconductor drawn it reads 1.8 %, and with only the ring pair
        drawn 220.7 %, so the extracted coupling of 0.05 to 0.18 fF between
        one ring's taps and the other's input pulls the rings while they run
-       at one frequency (doc/failures.rst, 7.3). The fix is a redrawn ring
-       pair, and the row stays in signoff/pending.
+       at one frequency (doc/failures.rst, 7.3). The ring pair was redrawn
+       with the rings apart (DR20), and the row then read 2.68 % in the
+       whole .ci/run of commit af63486.
 
 4. Review of the centre-current loop and ring isolation
 -------------------------------------------------------
