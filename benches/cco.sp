@@ -16,10 +16,10 @@ VLOAD  vload  0  {vdd}
 *------------------------------------------------------------------------------
 * The operating point uses the dc value (I0) for the input pole. Each sweep
 * lasts 32 us, a first step of 4 us and eight of 3.5 us, because four
-* periods at 0.94 uA take up to 2.9 us at the slow corner and at 1.19 uA up
-* to 2.6 us. The second and third sweeps repeat the first about the centre
-* current 15 % low and high, the 3 sigma spread that the centre row allows
-* under mismatch.
+* periods and the wait for the first rising edge take up to 3.3 us at
+* 0.94 uA at the slow corner and up to 2.6 us at 1.19 uA. The second and
+* third sweeps repeat the first about the centre current 15 % low and high,
+* the 3 sigma spread that the centre row allows under mismatch.
 .param lo = 0.85
 .param hi = 1.15
 
@@ -108,8 +108,13 @@ while k < 27
   let base = 32e-6*floor(k/9)
   let t0 = base + 3.5e-6*step + 1e-6
   let tend = base + 3.5e-6*step + 4e-6
+  * The rings start from their held stage at 0 and settle within 0.8 us,
+  * and each later sweep's step down within 0.5 us.
   if step = 0
-    let t0 = base + 0.8e-6
+    let t0 = base + 0.5e-6
+  end
+  if k = 0
+    let t0 = 0.8e-6
   end
   meas tran ta1 when v(osca0)=$&half rise=1 td=$&t0
   meas tran ta5 when v(osca0)=$&half rise=5 td=$&t0

@@ -533,4 +533,11 @@ figure names the run that gave it.
    2.5 us steps of the I0 sweep. At slow, ring A and B gave fewer than four
    periods in the second step (1.19 uA, 1.93 MHz), and the range rows read
    100 %. The steps are now 3.5 us and measured from 0.5 us after each
-   change, so the sweeps take 96 us.
+   change, so the sweeps take 96 us. The first step of the low sweep
+   (0.94 uA, 1.53 MHz at slow) still measured from 0.8 us, which left
+   3.2 us for four periods and the wait for the first edge, up to 3.3 us,
+   so it read only when an edge came early. It is now measured from
+   0.5 us as well. The rows moved by at most 0.0003 % (signoff sim cco at
+   the three corners), and at the crossings slow_passives_low and
+   fast_low_supply every range row read at most 1.34 % and the rings
+   reached 7.93 MHz at 145 % of the high extreme.
