@@ -45,3 +45,56 @@ def density(phase_deg):
     """Expected density of ones, with bit 1 selecting REF45."""
     zero, one = d0(phase_deg), d45(phase_deg)
     return zero / (zero - one)
+
+
+#------------------------------------------------------------------------------
+# temperature law
+#------------------------------------------------------------------------------
+# Silicon's thermal diffusivity falls about as T^-1.8 (Design of a Digital
+# Temperature Sensor based on Thermal Diffusivity in a Nanoscale CMOS
+# Technology, section 1.1), so the first-order ETF's time constant rises as
+# T^1.8. The bench ETF is scaled to 40 deg at 125 C.
+KELVIN = 273.15
+EXPONENT = 1.8
+HEATER_HZ = 80e3
+REFERENCE_C = 125.0
+REFERENCE_DEG = 40.0
+TEMPERATURE_RANGE_C = (-55.0, 150.0)
+
+
+class TemperatureError(ValueError):
+    """A temperature or phase outside the law's range."""
+
+
+def _check_temperature(temperature_c):
+    low, high = TEMPERATURE_RANGE_C
+    if not (math.isfinite(temperature_c) and low <= temperature_c <= high):
+        raise TemperatureError(f"temperature {temperature_c} C is outside {low:g} to {high:g} C")
+
+
+def time_constant(temperature_c):
+    """Thermal time constant of the bench ETF, in seconds."""
+    _check_temperature(temperature_c)
+    reference = math.tan(math.radians(REFERENCE_DEG)) / (2.0 * math.pi * HEATER_HZ)
+    return reference * ((temperature_c + KELVIN) / (REFERENCE_C + KELVIN)) ** EXPONENT
+
+
+def phase_at(temperature_c):
+    """ETF phase in degrees at a die temperature in C."""
+    return math.degrees(math.atan(2.0 * math.pi * HEATER_HZ * time_constant(temperature_c)))
+
+
+def temperature_at(phase_deg):
+    """Die temperature in C that gives an ETF phase, the law's inverse."""
+    if not (math.isfinite(phase_deg) and 0.0 < phase_deg < 90.0):
+        raise TemperatureError(f"ETF phase {phase_deg} deg has no temperature")
+    ratio = math.tan(math.radians(phase_deg)) / math.tan(math.radians(REFERENCE_DEG))
+    temperature_c = (REFERENCE_C + KELVIN) * ratio ** (1.0 / EXPONENT) - KELVIN
+    _check_temperature(temperature_c)
+    return temperature_c
+
+
+def slope(temperature_c):
+    """Phase change a kelvin at a temperature, in degrees."""
+    ratio = math.tan(math.radians(phase_at(temperature_c)))
+    return math.degrees(EXPONENT * ratio / ((temperature_c + KELVIN) * (1.0 + ratio ** 2)))
