@@ -14,6 +14,7 @@ the offset X, the switch delays and the charge each edge injects. The heater
 switch with the bench heater beside it gives the heater power.
 """
 
+import copy
 import math
 import os
 import subprocess
@@ -70,6 +71,7 @@ class Session:
         self.seed = environ.get("SIGNOFF_SEED") or ""
         self.vdd = float(environ["SIGNOFF_VDD"])
         self.temp = float(environ["SIGNOFF_TEMP"])
+        self.temperature = None
         for path in (self.header, self.netlist):
             if not path.is_file():
                 raise BlockError(f"{path} is missing")
@@ -77,10 +79,24 @@ class Session:
 
     @property
     def name(self):
-        return f"{self.corner} sample {self.seed}" if self.seed else self.corner
+        name = f"{self.corner} sample {self.seed}" if self.seed else self.corner
+        return name if self.temperature is None else f"{name} at {self.temperature:g} C"
 
     def includes(self):
-        return f".include {self.header}\n.include {self.netlist}\n"
+        text = f".include {self.header}\n.include {self.netlist}\n"
+        # ngspice takes the last .temp, so this overrides the header's
+        if self.temperature is not None:
+            text += f".temp {self.temperature:g}\n"
+        return text
+
+    def at(self, temperature):
+        """A copy whose decks run at their own temperature, in a folder of their own."""
+        other = copy.copy(self)
+        other.temperature = other.temp = float(temperature)
+        label = f"{other.temperature:g}".replace("-", "m")
+        other.folder = self.folder / f"temp_{label}"
+        other.folder.mkdir(parents=True, exist_ok=True)
+        return other
 
     def run(self, name, text):
         """Runs one deck in the run folder and returns its log."""

@@ -7,6 +7,8 @@ from pathlib import Path
 
 import pytest
 
+from ring_diffuse import etf, temperature
+
 ROOT = Path(__file__).parent.parent
 CASES = Path(__file__).parent / "cases"
 
@@ -102,12 +104,51 @@ def test_all_plots(tmp_path):
     make_run(build, "noise", "slow_temp_125", "noise_density.dat", NOISE_TABLE)
     out = tmp_path / "png"
     out.mkdir()
-    status = plots.main(["--run", "test", "--out", str(out), str(build), str(CASES / "resolution_run")])
+    status = plots.main(["--run", "test", "--out", str(out), str(build), str(CASES / "resolution_run"),
+                         str(CASES / "temperature_run")])
     assert status == 0
-    names = ["cco_frequency.png", "input_noise.png", "resolution_density.png", "resolution_error.png"]
+    names = ["cco_frequency.png", "input_noise.png", "resolution_density.png", "resolution_error.png",
+             "temperature_error.png"]
     for name in names:
         assert png_size(out / name) == (600, 400)
         assert (out / name).stat().st_size < 60_000
+
+
+TEMPERATURE_RUN = CASES / "temperature_run" / "spec" / "temperature" / "typical"
+
+
+def test_hand_made_temperature_table():
+    table = plots.read_temperature(TEMPERATURE_RUN / "temperature_sweep.csv")
+    assert table["temperature_c"] == [-40.0, -40.0, 27.0, 27.0, 125.0, 125.0]
+    assert table["trimmed_k"][0] == 0.2957
+    temperatures, means = plots.means_by_temperature(table, "trimmed_k")
+    assert temperatures == [-40.0, 27.0, 125.0]
+    assert means == pytest.approx([-0.24915, 0.0, -0.11725])
+
+
+def test_hand_made_temperature_table_is_the_command_table(tmp_path):
+    # the case's estimates, written again by the command's own writer
+    table = plots.read_temperature(TEMPERATURE_RUN / "temperature_sweep.csv")
+    temperatures = [-40.0, 27.0, 125.0]
+    estimates = [[value for at, value in zip(table["temperature_c"], table["estimate_deg"]) if at == t]
+                 for t in temperatures]
+    errors = temperature.Errors(temperatures, [etf.phase_at(t) for t in temperatures], estimates)
+    temperature.write_table(tmp_path / "table.csv", errors, shifts=[0.0, 0.25])
+    case = [line for line in (TEMPERATURE_RUN / "temperature_sweep.csv").read_text().splitlines()
+            if not line.startswith("#")]
+    assert (tmp_path / "table.csv").read_text().splitlines() == case
+
+
+def test_process_and_supply_label():
+    assert plots.process_supply(TEMPERATURE_RUN) == "typical (tt, 1.8 V)"
+
+
+def test_temperature_plot_alone(tmp_path):
+    status = plots.main(["--run", "test", "--only", "temperature", "--out", str(tmp_path),
+                         str(CASES / "temperature_run")])
+    assert status == 0
+    assert [path.name for path in tmp_path.iterdir()] == ["temperature_error.png"]
+    assert png_size(tmp_path / "temperature_error.png") == (600, 400)
 
 
 #------------------------------------------------------------------------------
@@ -147,6 +188,37 @@ def test_density_outside_range_fails(tmp_path):
     path.write_text("phase_deg,density,estimate_deg,error_deg\n5,0.11,5.1,0.1\n40,1.2,40.1,0.1\n")
     with pytest.raises(plots.PlotError):
         plots.read_sweep(path)
+
+
+def temperature_case():
+    return (TEMPERATURE_RUN / "temperature_sweep.csv").read_text()
+
+
+@pytest.mark.parametrize("table", [
+    temperature_case().replace("trimmed_deg,trimmed_k", "trimmed_k,trimmed_deg"),    # columns swapped
+    temperature_case().replace("17.7571,0.0000", "18.7571,0.0000"),                  # phase off the law
+    temperature_case().replace(",-0.7940", ",0.7940"),                               # kelvin sign flipped
+    temperature_case().replace(",-1.1365", ",-2.2730"),                              # kelvin doubled
+    temperature_case().replace("125,", "225,"),                                      # outside the law
+    temperature_case().replace("0.5065\n", "\n"),                                  # short row
+    "\n".join(line for line in temperature_case().splitlines()
+              if not line.startswith(("27,", "125,"))),                              # one temperature
+])
+def test_garbled_temperature_table_fails(tmp_path, table):
+    path = tmp_path / "temperature_sweep.csv"
+    path.write_text(table)
+    with pytest.raises(plots.PlotError):
+        plots.read_temperature(path)
+
+
+def test_temperature_run_without_header_fails(tmp_path, capsys):
+    folder = make_run(tmp_path, "temperature", "typical", "temperature_sweep.csv", temperature_case())
+    status = plots.main(["--run", "test", "--only", "temperature", "--out", str(tmp_path), str(tmp_path)])
+    assert status == 1
+    assert "holds no header.spice" in capsys.readouterr().err
+    (folder / "header.spice").write_text("* typical\n.temp 27\n")
+    with pytest.raises(plots.PlotError):
+        plots.process_supply(folder)
 
 
 def test_missing_table_fails_and_writes_nothing(tmp_path, capsys):
