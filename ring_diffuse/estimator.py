@@ -16,17 +16,26 @@ where S_N is the final state (the residue).  The count scale comes from a
 least-squares fit of every window's gain, HOLD words included, against the
 reference it ran on and its SWAP sign, so it stays defined when the bits
 follow SWAP or when the record holds no REF0 window after the first.
+
+Each capture takes whole counts, and its fraction enters S_N twice with
+alternating sign.  A noiseless transient therefore leaves a fixed error in
+S_N, and a real final state read from the rings' edge times can stand in for
+it while the words still give the scale and the checks.
 """
 
+import argparse
+import math
+import sys
 from dataclasses import dataclass
 from pathlib import Path
 
-from ring_diffuse import etf
+from ring_diffuse import etf, trim
 
 WORD_MODULUS = 64
 HOLD_WRAP = 60               # HOLD words unwrap into -4 to 59
 GAIN_TOLERANCE = 10.0        # counts a window may stray from its expected gain
 PHASE_GRID = [0.25 * step for step in range(1, 241)]   # 0.25 to 60 deg
+CAPTURE_SPAN = 2             # counts a window that capture fractions can move S_N
 
 
 class RecordError(ValueError):
@@ -40,6 +49,9 @@ class Record:
     bits: list
     words: list
     swaps: list
+    corner: str = None
+    netlist: str = None
+    seed: str = None
 
 
 @dataclass
@@ -47,7 +59,7 @@ class Estimate:
     phase_deg: float
     ones: int
     zeros: int
-    residue: int
+    residue: float
     hold_gain: float
     mismatch: float
     worst_gain_error: float
@@ -60,12 +72,23 @@ def parse(text, source="record"):
     periods = None
     hold = None
     rows = []
+    named = {}
     for number, raw in enumerate(text.splitlines(), 1):
         line = raw.split("#", 1)[0].strip()
         if not line:
             continue
         fields = line.split()
         where = f"{source} line {number}"
+        if fields[0] in trim.IDENTITY:
+            if fields[0] in named:
+                raise RecordError(f"{where} repeats the field '{fields[0]}'")
+            try:
+                if len(fields) != 2:
+                    raise ValueError(f"'{raw.strip()}' holds no single value")
+                named[fields[0]] = trim.identity(*fields)
+            except ValueError as error:
+                raise RecordError(f"{where} can't be read: {error}") from None
+            continue
         try:
             if fields[0] == "periods":
                 if len(fields) != 2:
@@ -87,7 +110,7 @@ def parse(text, source="record"):
         if row[0] != index:
             raise RecordError(f"{source} strobe {row[0]} stands where strobe {index} belongs")
     return Record(periods, hold,
-                  [row[1] for row in rows], [row[2] for row in rows], [row[3] for row in rows])
+                  [row[1] for row in rows], [row[2] for row in rows], [row[3] for row in rows], **named)
 
 
 def read(path):
@@ -98,10 +121,17 @@ def read(path):
 
 
 def format_record(record):
-    lines = ["# ring-diffuse conversion record",
-             f"periods {record.periods}",
-             "hold " + " ".join(str(word) for word in record.hold),
-             "# strobe bit word swap"]
+    lines = ["# ring-diffuse conversion record"]
+    for key in trim.IDENTITY:
+        value = getattr(record, key)
+        if value is not None:
+            try:
+                lines.append(f"{key} {trim.identity(key, value)}")
+            except ValueError as error:
+                raise RecordError(f"record can't be written: {error}") from None
+    lines += [f"periods {record.periods}",
+              "hold " + " ".join(str(word) for word in record.hold),
+              "# strobe bit word swap"]
     for index, row in enumerate(zip(record.bits, record.words, record.swaps), 1):
         lines.append(f"{index:3d} {row[0]} {row[1]:2d} {row[2]}")
     return "\n".join(lines) + "\n"
@@ -195,7 +225,21 @@ def _fit(phase, gains, references, swaps):
     return (sag * sbb - sbg * sab) / determinant, (saa * sbg - sab * sag) / determinant
 
 
-def estimate(record):
+def _exact_residue(residue, whole, periods):
+    try:
+        residue = float(residue)
+    except (TypeError, ValueError):
+        raise RecordError(f"final state '{residue}' is not a number") from None
+    if not math.isfinite(residue):
+        raise RecordError(f"final state {residue} is not a finite number")
+    if abs(residue - whole) >= CAPTURE_SPAN * periods:
+        raise RecordError(f"final state {residue:.3f} lies {abs(residue - whole):.1f} counts from the words' "
+                          f"{whole}, more than capture can leave over {periods} periods")
+    return residue
+
+
+def estimate(record, residue=None):
+    """Phase of a record; residue is a real final state that replaces the words' own."""
     validate(record)
 
     states = [unwrap(word, bit) for word, bit in zip(record.words, record.bits)]
@@ -205,7 +249,10 @@ def estimate(record):
     zeros = len(references) - ones
     if ones == 0:
         raise RecordError("record holds no REF45 window, so the phase lies below the readable range")
-    residue = states[-1]
+    if residue is None:
+        residue = states[-1]
+    else:
+        residue = _exact_residue(residue, states[-1], len(states))
 
     hold = _hold_gains(record, gains, references)
     all_gains = hold + gains
@@ -255,21 +302,66 @@ def estimate(record):
     return Estimate(phase, ones, zeros, residue, scale * etf.d0(phase), mismatch, worst)
 
 
+#------------------------------------------------------------------------------
+# command line
+#------------------------------------------------------------------------------
+def _arguments(argv):
+    parser = argparse.ArgumentParser(
+        prog="python3 -m ring_diffuse.estimator",
+        description="ETF phase of a conversion record, and with a trim the die temperature")
+    parser.add_argument("record", help="conversion record")
+    parser.add_argument("--trim", metavar="FILE", help="single-point trim of the same part")
+    parser.add_argument("--take-trim", metavar="CELSIUS", type=float,
+                        help="take a trim from a record converted at this temperature")
+    parser.add_argument("--write", metavar="FILE", help="trim file that --take-trim writes")
+    options = parser.parse_args(argv)
+    if options.trim is not None and options.take_trim is not None:
+        parser.error("--trim and --take-trim can't be given together")
+    if (options.take_trim is None) != (options.write is None):
+        parser.error("--take-trim and --write must be given together")
+    return options
+
+
 def main(argv=None):
-    import sys
-    arguments = sys.argv[1:] if argv is None else argv
-    if len(arguments) != 1:
-        print("usage: python3 -m ring_diffuse.estimator RECORD", file=sys.stderr)
-        return 2
     try:
-        result = estimate(read(arguments[0]))
+        options = _arguments(sys.argv[1:] if argv is None else argv)
+    except SystemExit as stop:
+        return stop.code
+
+    reading = taken = None
+    try:
+        record = read(options.record)
+        result = estimate(record)
+        if options.trim is not None:
+            reading = trim.apply(trim.read(options.trim), record, result.phase_deg)
+        if options.take_trim is not None:
+            taken = trim.take(record, result.phase_deg, options.take_trim)
     except RecordError as error:
         print(f"record refused: {error}", file=sys.stderr)
         return 1
+    except trim.TrimError as error:
+        print(f"trim refused: {error}", file=sys.stderr)
+        return 1
+    except etf.TemperatureError as error:
+        print(f"temperature refused: {error}", file=sys.stderr)
+        return 1
+
+    if taken is not None:
+        try:
+            Path(options.write).write_text(trim.format_trim(taken))
+        except OSError as error:
+            print(f"trim not written: {error}", file=sys.stderr)
+            return 1
+
     print(f"phase_deg = {result.phase_deg:.3f}")
     print(f"ones = {result.ones}")
     print(f"residue = {result.residue}")
     print(f"hold_gain = {result.hold_gain:.2f}")
+    if reading is not None:
+        print(f"phase_trimmed_deg = {reading.phase_deg:.3f}")
+        print(f"temperature_c = {reading.temperature_c:.2f}")
+    if taken is not None:
+        print(f"phase_error_deg = {taken.phase_error_deg:.4f}")
     return 0
 
 

@@ -86,12 +86,14 @@ def phase_at(temperature_c):
 
 def temperature_at(phase_deg):
     """Die temperature in C that gives an ETF phase, the law's inverse."""
-    if not (math.isfinite(phase_deg) and 0.0 < phase_deg < 90.0):
-        raise TemperatureError(f"ETF phase {phase_deg} deg has no temperature")
+    # The range is checked on the phase and the result held inside it, since
+    # the inverse of the end phases lands a rounding error outside.
+    low, high = TEMPERATURE_RANGE_C
+    if not (math.isfinite(phase_deg) and phase_at(low) <= phase_deg <= phase_at(high)):
+        raise TemperatureError(f"ETF phase {phase_deg} deg gives a temperature outside {low:g} to {high:g} C")
     ratio = math.tan(math.radians(phase_deg)) / math.tan(math.radians(REFERENCE_DEG))
     temperature_c = (REFERENCE_C + KELVIN) * ratio ** (1.0 / EXPONENT) - KELVIN
-    _check_temperature(temperature_c)
-    return temperature_c
+    return min(max(temperature_c, low), high)
 
 
 def slope(temperature_c):

@@ -215,3 +215,109 @@ def test_fraction_sweep(gain, limit):
     rms = (sum(error * error for error in errors) / len(errors)) ** 0.5
     print(f"\ngain {gain:.0f}: worst {worst:+.2f} deg, rms {rms:.2f} deg over {len(errors)} records")
     assert abs(worst) <= limit
+
+
+#------------------------------------------------------------------------------
+# identity lines
+#------------------------------------------------------------------------------
+def test_record_without_identity_names_no_part():
+    record = read(CASES / "record_40deg.rec")
+    assert (record.corner, record.netlist, record.seed) == (None, None, None)
+    assert "corner" not in format_record(record)
+
+
+def test_record_with_identity_names_its_part():
+    record = read(CASES / "record_27c.rec")
+    assert (record.corner, record.netlist, record.seed) == ("typical", "extracted", "none")
+
+
+@pytest.mark.parametrize("part", [{"corner": "typical", "netlist": "extracted", "seed": "none"},
+                                  {"corner": "slow", "netlist": "model", "seed": "17"},
+                                  {"netlist": "schematic"}])
+def test_identity_reads_back(part):
+    record = dataclasses.replace(make_record(22.5, mismatch=16.0), **part)
+    assert parse(format_record(record)) == record
+
+
+def test_identity_leaves_the_phase_alone():
+    plain = make_record(22.5, mismatch=16.0)
+    named = dataclasses.replace(plain, corner="fast", netlist="extracted", seed="3")
+    assert phase_of(named) == phase_of(plain)
+
+
+def test_identity_lines_generated_by_loopsim():
+    for temperature in (27, 85):
+        record = read(CASES / f"record_{temperature}c.rec")
+        made = make_record(etf.phase_at(float(temperature)) + 0.5, mismatch=16.0)
+        assert dataclasses.replace(record, corner=None, netlist=None, seed=None) == made
+
+
+@pytest.mark.parametrize("line", ["netlist layout", "netlist", "seed -3", "seed 0", "seed two",
+                                  "corner", "corner slow fast", "corner ty/pical"])
+def test_garbled_identity_is_refused(line):
+    text = format_record(make_record(40.0)).replace("periods", f"{line}\nperiods")
+    with pytest.raises(RecordError, match="can't be read"):
+        parse(text)
+
+
+@pytest.mark.parametrize("line", ["corner slow", "netlist model", "seed none"])
+def test_repeated_identity_is_refused(line):
+    record = dataclasses.replace(make_record(40.0), corner="typical", netlist="extracted", seed="none")
+    text = format_record(record).replace("periods", f"{line}\nperiods")
+    with pytest.raises(RecordError, match=f"repeats the field '{line.split()[0]}'"):
+        parse(text)
+
+
+def test_garbled_identity_is_not_written():
+    with pytest.raises(RecordError, match="netlist 'layout'"):
+        format_record(dataclasses.replace(make_record(40.0), netlist="layout"))
+
+
+#------------------------------------------------------------------------------
+# exact residue (DR29)
+#------------------------------------------------------------------------------
+def exact_state(record, phase, gain=27.0):
+    """Swap-signed sum of loopsim's real ring advances over the record.
+
+    The mismatch and the logic's removal of it alternate with SWAP and cancel
+    over the even record, so only the signal of each window's reference stays.
+    """
+    scale = gain / etf.d0(40.0)
+    references = [0] + [45 * bit for bit in record.bits[:-1]]
+    return scale * sum(etf.gain(phase, reference) for reference in references)
+
+
+EXACT_TOLERANCE = 0.02     # deg, what the words' count scale leaves
+
+
+@pytest.mark.parametrize("phase", [5.0, 17.757, 26.775, 40.0])
+@pytest.mark.parametrize("mismatch", [16.0, -16.0])
+@pytest.mark.parametrize("periods", [16, 48])
+def test_exact_residue_known_phase(phase, mismatch, periods):
+    record = make_record(phase, mismatch=mismatch, periods=periods)
+    result = estimate(record, residue=exact_state(record, phase))
+    assert result.phase_deg == pytest.approx(phase, abs=EXACT_TOLERANCE)
+
+
+def test_exact_residue_removes_the_capture_error():
+    record = make_record(5.0, mismatch=16.0)
+    assert abs(phase_of(record) - 5.0) > 0.1
+    assert estimate(record, residue=exact_state(record, 5.0)).phase_deg == pytest.approx(5.0, abs=EXACT_TOLERANCE)
+    assert estimate(record, residue=exact_state(record, 5.0)).residue == pytest.approx(-6.72, abs=0.01)
+
+
+@pytest.mark.parametrize("phase", [5.0, 22.5, 40.0])
+@pytest.mark.parametrize("factor", [2.0, -1.0, 1 / 6])
+def test_wrong_residue_scale_or_sign_is_seen(phase, factor):
+    record = make_record(phase, mismatch=16.0)
+    wrong = estimate(record, residue=factor * exact_state(record, phase)).phase_deg
+    assert abs(wrong - phase) > 10 * EXACT_TOLERANCE
+
+
+# The words' final state is -2 here, and capture can move it by less than
+# 2 counts a period, so 40 and -40 lie outside.
+@pytest.mark.parametrize("residue", [float("nan"), float("inf"), "six", 40.0, -40.0])
+def test_bad_residue_is_refused(residue):
+    record = make_record(40.0, mismatch=16.0)
+    with pytest.raises(RecordError, match="final state"):
+        estimate(record, residue=residue)
