@@ -9,7 +9,7 @@ CONFIG    := signoff/ring_diffuse.toml
 CELL_CONFIGS := $(filter-out $(CONFIG) %.limits.toml,$(wildcard signoff/*.toml))
 PYTHON    ?= python3
 
-.PHONY: all rtl layout snapshot plots test pytest signoff demo lock clean
+.PHONY: all rtl layout snapshot plots test pytest signoff demo temperature-loop lock clean
 
 all: rtl layout
 
@@ -79,8 +79,17 @@ signoff: rtl layout
 #------------------------------------------------------------------------------
 # conversion at 22.5 deg, typical corner
 #------------------------------------------------------------------------------
+PHASE ?= 22.5
+
 demo: rtl layout
-	signoff sim $(CONFIG) loop --corner typical --at etf_phase=22.5
+	$(PYTHON) -m ring_diffuse.demo --phase $(PHASE)
+
+#------------------------------------------------------------------------------
+# whole loop at -40, 27 and 125 C, tt and 1.8 V, never in CI
+#------------------------------------------------------------------------------
+temperature-loop: rtl layout
+	signoff sim benches/temperature_loop.toml temperature_loop --corner loop_cold,loop_room,loop_hot --out $(BUILD)/temperature_loop -j 3
+	$(PYTHON) -m ring_diffuse.temperature_loop $(BUILD)/temperature_loop
 
 #------------------------------------------------------------------------------
 # locked limits, copied from the shared lock

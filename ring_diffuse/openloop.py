@@ -38,10 +38,10 @@ def inline(path, root, cells):
     return lines
 
 
-def transistor_deck(session, root=None):
+def transistor_deck(session, root=None, deck=DECK):
     root = Path.cwd() if root is None else Path(root)
     cells = subcircuits(session.netlist.read_text())
-    lines = inline(root / DECK, root, cells)
+    lines = inline(root / deck, root, cells)
     return "\n".join([lines[0], session.includes()] + lines[1:]) + "\n"
 
 
