@@ -44,8 +44,9 @@ XLB2   oscb2  0  0  vdd  vdd  oscb2n  sky130_fd_sc_hd__inv_1
 
 * loop nodes near their working point, and more Newton steps
 * Without them the operating point can fail at the slow corner, and ngspice
-* then falls back to a pseudo-transient that ends away from balance.
-.nodeset v(xcmfb.int)=0.8 v(vctl)=0.72
+* then falls back to a pseudo-transient that ends away from balance. VCTL
+* follows VBN, which falls by about 0.2 V a volt of supply over the corners.
+.nodeset v(xcmfb.int)=1.0 v(vctl)={0.72-0.2*(vdd-1.8)}
 .option itl1=500 itl6=500
 
 *------------------------------------------------------------------------------
@@ -58,36 +59,48 @@ XLB2   oscb2  0  0  vdd  vdd  oscb2n  sky130_fd_sc_hd__inv_1
 *
 * The operating point is taken as the start of a short transient. When Newton
 * fails, ngspice falls back to a pseudo-transient whose end state can leave
-* the integrator unbalanced, and then INT drifts and no figure is printed.
+* the integrator unbalanced, and INT then drifts. INT integrates 0.125 uA on
+* 3.2 pF, so the 0.02 mV allowed in 200 ns is 0.3 nA, 0.3 % of it; a
+* balanced INT moves by under 0.01 mV. A refused operating point is tried
+* again with another gmin and reltol, which change Newton's path and not the
+* answer, and no figure is printed when all eight are refused.
 .control
 set num_threads=1
 save v(xcmfb.int) i(vsensa) i(vsensb) i(vsc) v(vctl) v(xcmfb.sns)
-tran 2n 200n
-meas tran ia find i(vsensa) at=0
-meas tran ib find i(vsensb) at=0
-meas tran isupply find i(vsc) at=0
-meas tran vctl_v find v(vctl) at=0
-meas tran sense_vds_v find v(xcmfb.sns) at=0
-meas tran int_start find v(xcmfb.int) at=0
-meas tran int_end find v(xcmfb.int) at=200n
-
-let int_drift_mv = 1e3 * abs(int_end - int_start)
-let ring_a_ua = ia * 1e6
-let ring_b_ua = ib * 1e6
-let centre_ua = 0.5 * (ring_a_ua + ring_b_ua)
-let centre_dev_pct = 100 * (centre_ua - 2) / 2
-let cmfb_supply_ua = isupply * 1e6
-echo "int_drift_mv = $&int_drift_mv"
-if int_drift_mv < 1
-  echo "centre_ua = $&centre_ua"
-  echo "centre_dev_pct = $&centre_dev_pct"
-  echo "ring_a_ua = $&ring_a_ua"
-  echo "ring_b_ua = $&ring_b_ua"
-  echo "cmfb_supply_ua = $&cmfb_supply_ua"
-  echo "vctl_v = $&vctl_v"
-  echo "sense_vds_v = $&sense_vds_v"
-else
-  echo "operating point refused: the integrator is not balanced"
+set balanced = 0
+foreach tolerance 1e-3 1e-4
+  foreach conductance 1e-12 1e-13 1e-14 1e-11
+    if $balanced = 0
+      option gmin=$conductance reltol=$tolerance
+      tran 2n 200n
+      meas tran ia find i(vsensa) at=0
+      meas tran ib find i(vsensb) at=0
+      meas tran isupply find i(vsc) at=0
+      meas tran vctl_v find v(vctl) at=0
+      meas tran sense_vds_v find v(xcmfb.sns) at=0
+      meas tran int_start find v(xcmfb.int) at=0
+      meas tran int_end find v(xcmfb.int) at=200n
+      let int_drift_mv = 1e3 * abs(int_end - int_start)
+      if int_drift_mv < 0.02
+        set balanced = 1
+        let ring_a_ua = ia * 1e6
+        let ring_b_ua = ib * 1e6
+        let centre_ua = 0.5 * (ring_a_ua + ring_b_ua)
+        let centre_dev_pct = 100 * (centre_ua - 2) / 2
+        let cmfb_supply_ua = isupply * 1e6
+        echo "int_drift_mv = $&int_drift_mv"
+        echo "centre_ua = $&centre_ua"
+        echo "centre_dev_pct = $&centre_dev_pct"
+        echo "ring_a_ua = $&ring_a_ua"
+        echo "ring_b_ua = $&ring_b_ua"
+        echo "cmfb_supply_ua = $&cmfb_supply_ua"
+        echo "vctl_v = $&vctl_v"
+        echo "sense_vds_v = $&sense_vds_v"
+      else
+        echo "operating point refused at gmin $conductance and reltol $tolerance: INT drifts $&int_drift_mv mV"
+      end
+    end
+  end
 end
 .endc
 .end

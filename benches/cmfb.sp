@@ -1,4 +1,4 @@
-* cmfb.sp : loop gain of the centre-current loop, broken at VCTL
+* cmfb.sp : loop gain of the centre-current loop, broken at VCTL, across its capture range
 .include $ROOT/spice/rd_bias.spice
 .include $ROOT/spice/rd_gm.spice
 .include $ROOT/spice/rd_cmfb.spice
@@ -21,6 +21,16 @@ RSP    cm     inp    10k
 RSN    cm     inn    10k
 
 *------------------------------------------------------------------------------
+* current taken from each demodulator output
+*------------------------------------------------------------------------------
+* Set in the control section: none at the working point, then 2.5 uA taken
+* and 2.5 uA given. The 100 Mohm across each source passes 6 nA.
+ITA    ia     0      dc 0
+ITB    ib     0      dc 0
+RTA    ia     0      100meg
+RTB    ib     0      100meg
+
+*------------------------------------------------------------------------------
 * signal chain, switches held with REF0 high, SEL and SWAP low
 *------------------------------------------------------------------------------
 RREF0  vdd    ref0   1k
@@ -41,8 +51,9 @@ XLB2   oscb2  0  0  vdd  vdd  oscb2n  sky130_fd_sc_hd__inv_1
 
 * loop nodes near their working point, and more Newton steps
 * Without them the operating point can fail at the slow corner, and ngspice
-* then falls back to a pseudo-transient that ends away from balance.
-.nodeset v(xcmfb.int)=0.8 v(vctl)=0.72
+* then falls back to a pseudo-transient that ends away from balance. VCTL
+* follows VBN, which falls by about 0.2 V a volt of supply over the corners.
+.nodeset v(xcmfb.int)=1.0 v(vctl)={0.72-0.2*(vdd-1.8)}
 .option itl1=500 itl6=500
 
 *------------------------------------------------------------------------------
@@ -62,96 +73,141 @@ VLOAD  vctlj  vctlg  0
 * Middlebrook's double injection: Tv from the voltage run, Ti from the
 * current run, and T = (Tv Ti - 1) / (Tv + Ti + 2) for the one loop. VINJ's
 * current runs from the load side into rd_cmfb's output, so the current
-* returned by rd_cmfb is -i(vinj).
+* returned by rd_cmfb is -i(vinj). The working point prints under cmfb_, and
+* the two ends of the capture range under cmfb_taken_ and cmfb_given_.
 .control
 set num_threads=1
-
-* balance check
-* When Newton fails, ngspice falls back to a pseudo-transient whose end
-* state can leave the integrator unbalanced. A balanced INT stays put in a
-* short transient from the same operating point.
 save v(xcmfb.int) v(vctl) v(vctlj) i(vinj) i(vload)
-tran 2n 200n
-meas tran int_start find v(xcmfb.int) at=2n
-meas tran int_end find v(xcmfb.int) at=200n
-let int_drift_mv = 1e3 * abs(int_end - int_start)
-echo "int_drift_mv = $&int_drift_mv"
-set balanced = 0
-if int_drift_mv < 1
-  set balanced = 1
-else
-  echo "operating point refused: the integrator is not balanced"
-end
 
-alter vinj acmag = 1
-ac dec 40 10 1g
-let tv = -v(vctl) / v(vctlj)
+foreach point 0 1 2
+  if $point = 0
+    set take = 0
+    set drift_name = cmfb_int_drift_mv
+    set ugf_name = cmfb_ugf_khz
+    set pm_name = cmfb_pm_deg
+    set gm_name = cmfb_gm_db
+    set f180_name = cmfb_f180_mhz
+    set dc_name = cmfb_dc_db
+  end
+  if $point = 1
+    set take = 2.5u
+    set drift_name = cmfb_taken_int_drift_mv
+    set ugf_name = cmfb_taken_ugf_khz
+    set pm_name = cmfb_taken_pm_deg
+    set gm_name = cmfb_taken_gm_db
+    set f180_name = cmfb_taken_f180_mhz
+    set dc_name = cmfb_taken_dc_db
+  end
+  if $point = 2
+    set take = -2.5u
+    set drift_name = cmfb_given_int_drift_mv
+    set ugf_name = cmfb_given_ugf_khz
+    set pm_name = cmfb_given_pm_deg
+    set gm_name = cmfb_given_gm_db
+    set f180_name = cmfb_given_f180_mhz
+    set dc_name = cmfb_given_dc_db
+  end
+  alter ita dc = $take
+  alter itb dc = $take
 
-alter vinj acmag = 0
-alter iinj acmag = 1
-ac dec 40 10 1g
-let ti = i(vinj) / i(vload)
-
-let loop = (ac1.tv * ti - 1) / (ac1.tv + ti + 2)
-let loop_db = db(loop)
-let loop_deg = 180 / pi * cph(loop)
-let frequency = real(ac2.frequency)
-settype decibel loop_db
-
-* unity gain and phase margin
-let npoints = length(loop_db)
-let found = 0
-let k = 1
-while k < npoints
-  if found = 0
-    if loop_db[k - 1] > 0
-      if loop_db[k] <= 0
-        let fraction = loop_db[k - 1] / (loop_db[k - 1] - loop_db[k])
-        let cmfb_ugf_khz = 1e-3 * exp(ln(frequency[k - 1]) + fraction * (ln(frequency[k]) - ln(frequency[k - 1])))
-        let cmfb_pm_deg = 180 + loop_deg[k - 1] + fraction * (loop_deg[k] - loop_deg[k - 1])
-        let found = 1
+  * balance check
+  * When Newton fails, ngspice falls back to a pseudo-transient whose end
+  * state can leave the integrator unbalanced. A balanced INT stays put in a
+  * short transient from the same operating point: INT integrates 0.125 uA
+  * on 3.2 pF, so 0.02 mV in 200 ns is 0.3 nA. A refused operating point is
+  * tried again with another gmin and reltol, which the .ac runs then keep.
+  alter vinj acmag = 0
+  alter iinj acmag = 0
+  set balanced = 0
+  foreach tolerance 1e-3 1e-4
+    foreach conductance 1e-12 1e-13 1e-14 1e-11
+      if $balanced = 0
+        option gmin=$conductance reltol=$tolerance
+        tran 2n 200n
+        meas tran int_start find v(xcmfb.int) at=2n
+        meas tran int_end find v(xcmfb.int) at=200n
+        let int_drift_mv = 1e3 * abs(int_end - int_start)
+        if int_drift_mv < 0.02
+          set balanced = 1
+          echo "$drift_name = $&int_drift_mv"
+        else
+          echo "operating point refused at gmin $conductance and reltol $tolerance: INT drifts $&int_drift_mv mV"
+        end
       end
     end
   end
-  let k = k + 1
-end
-if $balanced = 1
-  if found = 1
-    echo "cmfb_ugf_khz = $&cmfb_ugf_khz"
-    echo "cmfb_pm_deg = $&cmfb_pm_deg"
-  else
-    echo "no unity-gain crossing between 10 Hz and 1 GHz"
-  end
-end
 
-* gain margin at the first -180 degree crossing of the phase
-let found = 0
-let k = 1
-while k < npoints
-  if found = 0
-    if loop_deg[k - 1] > -180
-      if loop_deg[k] <= -180
-        let fraction = (loop_deg[k - 1] + 180) / (loop_deg[k - 1] - loop_deg[k])
-        let cmfb_gm_db = -(loop_db[k - 1] + fraction * (loop_db[k] - loop_db[k - 1]))
-        let cmfb_f180_mhz = 1e-6 * exp(ln(frequency[k - 1]) + fraction * (ln(frequency[k]) - ln(frequency[k - 1])))
-        let found = 1
+  alter vinj acmag = 1
+  ac dec 40 10 1g
+  let tv = -v(vctl) / v(vctlj)
+  set voltage_run = $curplot
+
+  alter vinj acmag = 0
+  alter iinj acmag = 1
+  ac dec 40 10 1g
+  let ti = i(vinj) / i(vload)
+
+  let loop = ({$voltage_run}.tv * ti - 1) / ({$voltage_run}.tv + ti + 2)
+  let loop_db = db(loop)
+  let loop_deg = 180 / pi * cph(loop)
+  let frequency = real(frequency)
+  settype decibel loop_db
+
+  * unity gain and phase margin
+  let npoints = length(loop_db)
+  let found = 0
+  let k = 1
+  while k < npoints
+    if found = 0
+      if loop_db[k - 1] > 0
+        if loop_db[k] <= 0
+          let fraction = loop_db[k - 1] / (loop_db[k - 1] - loop_db[k])
+          let ugf_khz = 1e-3 * exp(ln(frequency[k - 1]) + fraction * (ln(frequency[k]) - ln(frequency[k - 1])))
+          let pm_deg = 180 + loop_deg[k - 1] + fraction * (loop_deg[k] - loop_deg[k - 1])
+          let found = 1
+        end
       end
     end
+    let k = k + 1
   end
-  let k = k + 1
-end
-if $balanced = 1
-  if found = 1
-    echo "cmfb_gm_db = $&cmfb_gm_db"
-    echo "cmfb_f180_mhz = $&cmfb_f180_mhz"
-  else
-    let cmfb_phase_min_deg = vecmin(loop_deg)
-    echo "the phase stays above -180 degrees up to 1 GHz, lowest $&cmfb_phase_min_deg degrees"
+  if $balanced = 1
+    if found = 1
+      echo "$ugf_name = $&ugf_khz"
+      echo "$pm_name = $&pm_deg"
+    else
+      echo "no unity-gain crossing between 10 Hz and 1 GHz"
+    end
   end
-end
-let cmfb_dc_db = loop_db[0]
-if $balanced = 1
-  echo "cmfb_dc_db = $&cmfb_dc_db"
+
+  * gain margin at the first -180 degree crossing of the phase
+  let found = 0
+  let k = 1
+  while k < npoints
+    if found = 0
+      if loop_deg[k - 1] > -180
+        if loop_deg[k] <= -180
+          let fraction = (loop_deg[k - 1] + 180) / (loop_deg[k - 1] - loop_deg[k])
+          let gm_db = -(loop_db[k - 1] + fraction * (loop_db[k] - loop_db[k - 1]))
+          let f180_mhz = 1e-6 * exp(ln(frequency[k - 1]) + fraction * (ln(frequency[k]) - ln(frequency[k - 1])))
+          let found = 1
+        end
+      end
+    end
+    let k = k + 1
+  end
+  if $balanced = 1
+    if found = 1
+      echo "$gm_name = $&gm_db"
+      echo "$f180_name = $&f180_mhz"
+    else
+      let phase_min_deg = vecmin(loop_deg)
+      echo "the phase stays above -180 degrees up to 1 GHz, lowest $&phase_min_deg degrees"
+    end
+  end
+  let dc_db = loop_db[0]
+  if $balanced = 1
+    echo "$dc_name = $&dc_db"
+  end
 end
 .endc
 .end

@@ -88,7 +88,7 @@ CRB2   oscb2  0  40f
 .ic v(xcco.n0a)=0 v(xcco.n1b)=0
 
 * centre-current loop near its working point, and more Newton steps
-.nodeset v(xcmfb.int)=0.8 v(vctl)=0.72
+.nodeset v(xcmfb.int)=1.0 v(vctl)=0.72
 .option itl1=500 itl6=500
 
 *------------------------------------------------------------------------------

@@ -59,7 +59,7 @@ XLB1    oscb1 0 0 vlogic vlogic oscb1n sky130_fd_sc_hd__inv_1
 XLB2    oscb2 0 0 vlogic vlogic oscb2n sky130_fd_sc_hd__inv_1
 
 * centre-current loop near its working point, and more Newton steps
-.nodeset v(xcmfb.int)=0.8 v(vctl)=0.72
+.nodeset v(xcmfb.int)=1.0 v(vctl)=0.72
 .option itl1=500 itl6=500
 
 * The rings would otherwise start from their symmetric operating point.

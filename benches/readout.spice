@@ -34,7 +34,7 @@ RHOLD  hold_src hold   1k
 .ic v(xdut.xcco.n0a)=0 v(xdut.xcco.n0b)=0
 
 * centre-current loop near its working point, and more Newton steps
-.nodeset v(xdut.xcmfb.int)=0.8 v(xdut.vctl)=0.72
+.nodeset v(xdut.xcmfb.int)=1.0 v(xdut.vctl)=0.72
 .option itl1=500 itl6=500
 
 * ETF phase kept as a node for the record

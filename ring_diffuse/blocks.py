@@ -402,7 +402,7 @@ XCMFB  vdd 0 ia ib vbp vbpc vbn vctl rd_cmfb
 {RING_START.format(prefix="xcco.")}
 
 * centre-current loop near its working point, and more Newton steps
-.nodeset v(xcmfb.int)=0.8 v(vctl)=0.72
+.nodeset v(xcmfb.int)=1.0 v(vctl)=0.72
 .option itl1=500 itl6=500
 
 * current into ring A less ring B, 1 V per uA
