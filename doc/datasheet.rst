@@ -10,7 +10,9 @@ processor die, and is specified for 0.4 deg rms at 1 kS/s. The ETF heater
 is driven at 80 kHz and its thermopile gives 5 to 40 deg of phase at 2 mV.
 A phase-domain delta-sigma loop compares that phase with one of two
 references, at 0 and 45 deg, and integrates the difference as the phase of
-two current-controlled ring oscillators instead of on an op-amp. The IP is built in SKY130 from
+two current-controlled ring oscillators instead of on an op-amp. Its
+estimator turns a conversion record into phase and, through a single-point
+trim, into die temperature (section 7). The IP is built in SKY130 from
 hand-written SPICE blocks and SystemVerilog control logic.
 
 1. Function
@@ -189,33 +191,37 @@ fast       ff       1.98     125       low                 1.98
 4.1 Specification rows
 ~~~~~~~~~~~~~~~~~~~~~~
 
-The table below holds every row of the specification with its limit. Every
-figure comes from the .ci/run of commit af63486 in a clean clone, which ran
-``signoff run`` on the three configurations. Min and Max are the least and greatest figure over
-the corners and ETF phases that a row judges, and Typ is the typical
-corner's, the greater where two phases are judged. In the Source column,
-"core" means the blocks that the bench holds, on transistors, with rd_gm and
-rd_cco_pair simulated from their extracted layouts and every other block
-(rd_cmfb among them) and kit cell from its schematic. "extracted" means rd_cco_pair alone from its
-extracted layout, loaded by kit inverters. "model" means the numpy model
-with parameters from the block runs that its command makes at that corner,
-on the same netlists as "core", and "RTL" and "routed logic" mean rd_control
-in its logic bench and reset test and after the OpenROAD flow.
+The table below holds every row of the specification with its limit, the
+two locked stability rows of the centre-current loop among them. Every
+figure comes from the .ci/run of commit e46925c in a clean clone, which ran
+``signoff run`` on the three configurations. Min and Max are the least and
+greatest figure over the corners and ETF phases that a row judges, and Typ
+is the typical corner's, the greater where two phases are judged. In the
+Source column, "core" means the blocks that the bench holds, on
+transistors, with rd_gm and rd_cco_pair simulated from their extracted
+layouts and every other block (rd_cmfb among them) and kit cell from its
+schematic. "extracted" means rd_cco_pair alone from its extracted layout,
+loaded by kit inverters. "model" means the numpy model with parameters from
+the block runs that its command makes at that corner, on the same netlists
+as "core", and "RTL" and "routed logic" mean rd_control in its logic bench
+and reset test and after the OpenROAD flow.
 
 =============================  ==============  ========  ========  ========  =================  ======
 Row                            Limit           Min       Typ       Max       Source             Met
 =============================  ==============  ========  ========  ========  =================  ======
-phase_error_typical (typical)  +-2.0 deg       +0.51     +0.59     +0.59     core               yes
-phase_error                    +-4.0 deg       +0.51     +0.59     +1.22     core               yes
-supply_current (typical)       120 uA max      58.4      58.4      58.4      core               yes
-open_loop_counts               16 counts min   21.78     34.82     39.12     core               yes
-model_agreement                +-5 %           -3.08     -2.64     -2.64     model and core     yes
+phase_error_typical (typical)  +-2.0 deg       +0.71     +0.98     +0.98     core               yes
+phase_error                    +-4.0 deg       +0.49     +0.98     +1.15     core               yes
+supply_current (typical)       120 uA max      59.0      59.0      59.0      core               yes
+open_loop_counts               16 counts min   21.51     34.62     39.09     core               yes
+model_agreement                +-5 %           -2.60     -2.14     -2.14     model and core     yes
 oscillator_linearity_a         2 % max         0.11      0.25      0.39      extracted          yes
 oscillator_linearity_b         2 % max         0.13      0.24      0.40      extracted          yes
-input_noise (slow, 125 C)      30 nV/rtHz max  18.48               18.48     core               yes
-startup                        20 us max       15.98     15.98     17.36     core               yes
-phase_offset (3 sigma)         1.5 deg max               0.561               model              yes
-resolution                     0.4 deg max     0.093     0.113     0.175     model              yes
+input_noise (slow, 125 C)      30 nV/rtHz max  18.47               18.47     core               yes
+startup                        20 us max       14.27     15.96     15.96     core               yes
+cmfb_phase_margin              60 deg min      81.7      82.2      82.6      core               yes
+cmfb_gain_margin               10 dB min       23.3      23.8      24.3      core               yes
+phase_offset (3 sigma)         1.5 deg max               0.609               model              yes
+resolution                     0.4 deg max     0.108     0.128     0.183     model              yes
 density_monotonic              1 min           1         1         1         model              yes
 logic_bench (typical)          0 failures max            0                   RTL                yes
 logic_reset (typical)          0 outputs max             0                   RTL, Icarus        yes
@@ -228,33 +234,37 @@ route_violations               0 max                     0                   rou
 
 The phase error is read by the estimator from a 16-period record after four
 HOLD periods, at ETF phases of 5 and 40 deg. At the typical corner it is
-+0.59 deg at 5 deg and +0.51 deg at 40 deg, at slow +1.18 and +1.03 deg, and
-at fast +0.81 and +1.22 deg. The supply current is the mean VDD current over
-the settled conversion without the heater and the 5 uA reference, with the
-3.7 uA of rd_cmfb, and the loop runs read 55.5 uA at slow and 68.3 uA at
-fast, where no row judges it. The start-up time runs from the start of the
-10 us supply ramp until the bias, the rings' centre current and both rings'
-frequencies are within 1 % of their final values.
-The open-loop gain is the mean swap-signed count difference a period over
-16 HOLD periods at 40 deg, read from the rings' interpolated tap edges. The
-noise is estimated from .noise with the switches held, because ngspice has
-no periodic noise analysis.
++0.98 deg at 5 deg and +0.71 deg at 40 deg, at slow +0.67 and +1.15 deg,
+and at fast +0.88 and +0.49 deg. They move by some tenths of a degree with
+the centre loop: at typical and 5 deg the same deck read +0.592 deg on the
+rd_cmfb before the capture-range redesign (commit a187565, signoff sim loop
+beside commit 74fd418 on one machine). The supply current is the mean VDD current over the settled
+conversion without the heater and the 5 uA reference, with the 4.05 uA of
+rd_cmfb, and the loop runs read 55.9 uA at slow and 69.1 uA at fast, where
+no row judges it. The start-up time runs from the start of the 10 us
+supply ramp until the bias, the rings' centre current and both rings'
+frequencies are within 1 % of their final values. The open-loop gain is the
+mean swap-signed count difference a period over 16 HOLD periods at 40 deg,
+read from the rings' interpolated tap edges. The noise is estimated from
+.noise with the switches held, because ngspice has no periodic noise
+analysis. The stability rows break the centre-current loop at VCTL in the
+cmfb bench, with the chain at its working point.
 
 The model agreement row compares the model's open-loop gain over the same
 16 HOLD periods with the transistors' in the same command run. The model
-reads 21.11, 33.90 and 38.03 counts against 21.78, 34.82 and 39.12 at slow,
+reads 21.01, 33.88 and 38.08 counts against 21.51, 34.62 and 39.09 at slow,
 typical and fast. The phase offset is the model's mean error at 20 deg over
 eight conversions of 80 periods for each of 30 fixed mismatch samples at
-the typical corner, with the sample's pair and sink offset, injected charges,
-switch delays and ring curves from its own block runs, and the row holds the
-mean plus three sigma (mean 0.446 deg, sigma 0.038 deg). The resolution is the spread of the model's error
-about its mean over 5 to 40 deg in 2.5 deg steps, each phase with eight
-ring-frequency shifts of 1/16 count a window so that the coherent capture
-quantisation is inside the sweep, with noise and ring jitter as seeded
-sequences sized from .noise. The mean error is 0.48 deg at typical, 0.59 at
-slow and 0.50 at fast, mostly the transconductor's lag at 80 kHz, which a
-one-point trim removes, and the plain rms of the error is 0.50, 0.61 and
-0.50 deg.
+the typical corner, with the sample's pair and sink offset, injected
+charges, switch delays and ring curves from its own block runs, and the row
+holds the mean plus three sigma (mean 0.444 deg, sigma 0.055 deg). The
+resolution is the spread of the model's error about its mean over 5 to
+40 deg in 2.5 deg steps, each phase with eight ring-frequency shifts of
+1/16 count a window so that the coherent capture quantisation is inside the
+sweep, with noise and ring jitter as seeded sequences sized from .noise.
+The mean error is 0.45 deg at typical, 0.57 at slow and 0.49 at fast,
+mostly the transconductor's lag at 80 kHz, which a one-point trim removes
+(section 7), and the plain rms of the error is 0.47, 0.60 and 0.51 deg.
 
 The stretch rows below gate nothing and are printed for information.
 
@@ -263,7 +273,7 @@ Row                            Limit           Min       Typ       Max       Sou
 =============================  ==============  ========  ========  ========  =================  ======
 oscillator_linearity_fast_a    1 % max (fast)  0.11                0.11      extracted          yes
 oscillator_linearity_fast_b    1 % max (fast)  0.13                0.13      extracted          yes
-resolution_2k                  0.4 deg max     0.157     0.167     0.258     model              yes
+resolution_2k                  0.4 deg max     0.141     0.141     0.234     model              yes
 =============================  ==============  ========  ========  ========  =================  ======
 
 4.2 Project rows
@@ -274,7 +284,10 @@ are rows of signoff/ring_diffuse.toml, and the last two are the rows of the
 drawn cells' own configurations, which also end with zero DRC errors and an
 LVS match. The transconductance row simulates rd_gm from its extracted
 layout and the blocks around it from their schematics. Rows marked 3s hold
-the mean plus and minus three sigma of 30 fixed mismatch seeds at typical.
+the mean plus and minus three sigma of 30 fixed mismatch seeds, at typical
+for the rings and at every corner for the centre current. The capture and
+cmfb rows marked "taken" and "given" take 2.5 uA from, or give it to, each
+demodulator output.
 
 =============================  ==============  ========  ========  ========  =================  ======
 Row                            Limit           Min       Typ       Max       Source             Met
@@ -283,19 +296,30 @@ oscillator_range_a             2 % max         0.41      0.84      1.24      ext
 oscillator_range_b             2 % max         0.42      0.83      1.23      extracted          yes
 oscillator_range_low_a         2 % max         0.35      0.78      1.16      extracted          yes
 oscillator_range_low_b         2 % max         0.36      0.78      1.17      extracted          yes
-oscillator_range_high_a        2 % max         0.47      0.90      1.26      extracted          yes
-oscillator_range_high_b        2 % max         0.46      0.91      1.27      extracted          yes
+oscillator_range_high_a        2 % max         0.47      0.91      1.26      extracted          yes
+oscillator_range_high_b        2 % max         0.47      0.91      1.27      extracted          yes
 oscillator_input_tau_a         10 ns max       3.72      3.72      5.34      extracted          yes
 oscillator_input_tau_b         10 ns max       3.72      3.72      5.41      extracted          yes
 oscillator_mismatch (3s)       40 % max        -32.7               24.8      extracted          yes
-demod_overlap                  0.2 ns min      0.55      0.69      0.93      core               yes
-oscillator_deadzone (typical)  20 % max                  2.68                core               yes
-centre_current                 +-15 %          -7.65     -2.94     +1.46     core               yes
-centre_current_mismatch (3s)   +-15 %          -12.2               +4.8      core               yes
-centre_current_spread_running  5 % max sigma             3.19                model's chain      yes
-cmfb_unity_gain                100 kHz max     72.5      83.8      84.8      core               yes
-cmfb_phase_margin              60 deg min      84.1      85.0      86.2      core               yes
-cmfb_gain_margin               10 dB min       26.9      28.0      29.3      core               yes
+demod_overlap                  0.2 ns min      0.55      0.68      0.97      core               yes
+oscillator_deadzone (typical)  20 % max                  3.06                core               yes
+centre_current                 +-15 %          -1.40     +2.43     +3.88     core               yes
+centre_current_mismatch (3s)   +-15 %          -8.2      -5.9,     +12.4     core               yes
+                                                         +9.8
+capture_taken                  +-15 %          -1.49     +2.34     +3.78     core               yes
+capture_given                  +-15 %          -1.32     +2.51     +3.97     core               yes
+capture_startup_taken          1 nA max        0.0000    0.0000    0.0013    core               yes
+capture_startup_given          1 nA max        0.0000    0.0000    0.0009    core               yes
+centre_current_spread_running  5 % max sigma             2.84                model's chain      yes
+cmfb_unity_gain                100 kHz max     57.8      60.6      62.3      core               yes
+cmfb_taken_unity_gain          100 kHz max     37.1      40.3      42.5      core               yes
+cmfb_given_unity_gain          100 kHz max     49.2      56.3      60.3      core               yes
+cmfb_taken_phase_margin        60 deg min      82.7      83.6      84.0      core               yes
+cmfb_given_phase_margin        60 deg min      83.3      83.3      83.5      core               yes
+cmfb_taken_gain_margin         10 dB min       24.8      26.0      26.4      core               yes
+cmfb_given_gain_margin         10 dB min       25.0      25.0      25.1      core               yes
+temperature_error              +-1.0 K         -0.66     +0.78     +0.78     model              yes
+temperature_resolution         1.2 K max rms   0.71      1.38      2.09      model              no
 transconductance (rd_gm)       240 uS min      254.6     316.4     333.7     extracted rd_gm    yes
 linearity_a (rd_cco_pair)      2 % max         0.12      0.26      0.39      extracted          yes
 =============================  ==============  ========  ========  ========  =================  ======
@@ -309,8 +333,8 @@ shortest make-before-break overlap of the switch gates at 0.75 VDD, with
 rd_gm feeding and rd_cco_pair loading rd_demod.
 
 The dead-zone row holds the swap-corrected count difference of the rings
-against a small differential input at 0.1 to 0.9 % of I0. It read 0.32,
-0.65, 1.29 and 2.61 counts at 0.11 to 0.92 % of I0 on the drawn core with
+against a small differential input at 0.1 to 0.9 % of I0. It read 0.31,
+0.65, 1.29 and 2.59 counts at 0.11 to 0.92 % of I0 on the drawn core with
 rd_cmfb in the chain. The rings are drawn in two halves, each with its own
 tracks between grounded shields, and no coupling from one ring's
 full-swing nets into the other ring's IA, IB, PBA or PBB is left in the
@@ -319,12 +343,24 @@ extracted netlist, where 0.2 fF into each had pulled the rings by about
 
 The centre-current rows judge rd_cmfb. The centre bench reads the rings'
 centre current at the operating point of the chain of rd_bias, rd_gm,
-rd_cmfb, rd_demod and rd_cco_pair, and its 30 seeds gave a mean of -3.68 %
-and a sigma of 2.84 % (1.787 to 2.022 uA). The offset command's chain deck
-reads it with the rings running and the switches commutating, and over its
-30 samples gave 1.883 uA mean with a sigma of 0.064 uA (1.773 to
-1.973 uA), against a sigma of 0.56 uA before rd_cmfb. The cmfb bench breaks
-the loop at VCTL and injects there in both directions.
+rd_cmfb, rd_demod and rd_cco_pair, and its 30 seeds gave a mean of +3.38,
++1.98 and -1.78 % and a sigma of 3.00, 2.62 and 2.15 % at slow, typical and
+fast (1.853 to 2.216 uA over all 90). The offset command's chain deck reads
+it with the rings running and the switches commutating, and over its 30
+samples at typical gave 1.990 uA mean with a sigma of 0.057 uA (1.865 to
+2.097 uA), against a sigma of 0.56 uA before rd_cmfb. The capture bench
+holds the same chain at its operating point with a DC current of 2.5 uA
+taken from or given to each demodulator output, about 4.5 times the open
+loop's sigma of 0.56 uA, and prints the centre current and the current of
+the start-up path, which is off at both ends (at most 1.3 pA). The cmfb
+bench breaks the loop at VCTL and injects there in both directions, at the
+working point and at both ends of the capture range. The unity gain is
+highest near the working point, where the drive pair is balanced, and
+falls towards both ends (doc/failures.rst, 9.5).
+
+The temperature rows are the model's, from section 7.3. The resolution row
+misses at slow and typical and is listed in signoff/pending with its
+figures.
 
 4.3 Characteristics
 ~~~~~~~~~~~~~~~~~~~
@@ -341,12 +377,12 @@ Centre frequency at I0 = 2 uA      3.19      3.85      4.17      MHz
 Gain over 70 to 130 % of I0        1.51      1.88      2.09      MHz/uA
 Frequency at 145 % of I0           4.51      5.52      6.03      MHz
 Ring pair supply current at I0     4.9       6.4       13.1      uA
-rd_cmfb supply current             3.5       3.7       3.8       uA
+rd_cmfb supply current             3.90      4.05      4.20      uA
 =================================  ========  ========  ========  ========
 
-The rd_cmfb supply current comes from the cmfb and centre benches run
-alone on the start-up design of doc/failures.rst, 9.2 (signoff sim cmfb
-centre at each corner, commit 196b5c0), not from the whole run.
+The rd_cmfb supply current comes from the centre bench run alone on the
+capture-range design of doc/failures.rst, 9.5 (signoff sim centre at each
+corner, rd_cmfb of commit 74fd418), not from the whole run.
 
 At 145 % of a centre current 15 % high the rings reach 5.13, 6.31 and
 6.93 MHz at slow, typical and fast, and 7.93 MHz at ff, 1.62 V and 125 C
@@ -357,27 +393,27 @@ At 145 % of a centre current 15 % high the rings reach 5.13, 6.31 and
 
 The plots are generated by doc/plots.py (``make plots``) from the run
 folders that signoff leaves, and each names its run and its netlists under
-the plot. The cco, noise and resolution runs of that .ci/run are the same
-code as those of the run in section 4. Every
-corner that the run holds is drawn.
+the plot. They are drawn from the same .ci/run as section 4, and every
+corner that the run holds is drawn. The temperature plot is in section
+7.3.
 
 The frequency of both rings against their input current is shown below, as
 the cco bench measures it on the extracted rd_cco_pair. The shaded range is
 the one that the linearity rows fit. Run: the whole .ci/run of commit
-af63486, cco bench at each corner.
+e46925c, cco bench at each corner.
 
 .. image:: cco_frequency.png
 
 The input-referred noise density of rd_gm and rd_bias is shown below, from
 the noise bench at the slow corner and 125 C. It is a .noise estimate with
 the switches held, and the row reads it at 80 kHz. Run: the whole .ci/run
-of commit af63486, noise bench at the slow corner and 125 C.
+of commit e46925c, noise bench at the slow corner and 125 C.
 
 .. image:: input_noise.png
 
 The density of ones of the model over the 5 to 40 deg sweep of the
 resolution command at 1 kS/s is shown below, with the density that the ETF
-gains D0 and D45 predict. Run: the whole .ci/run of commit af63486,
+gains D0 and D45 predict. Run: the whole .ci/run of commit e46925c,
 resolution command at each corner.
 
 .. image:: resolution_density.png
@@ -485,9 +521,158 @@ ring advances by exactly a whole number of counts over a swap pair, every
 capture leaves the same fraction, and at 5 deg a 16-period record reads
 1.7 deg low. That case is kept as a listed miss in tests/test_estimator.py.
 
-7. Later work
--------------
+7. Temperature
+--------------
 
-A single-point trim of the phase offset and the conversion from phase to
-temperature are not part of this IP yet. The phase that the estimator
-returns is untrimmed, and no temperature is reported.
+7.1 Law
+~~~~~~~
+
+The ETF's phase follows the thermal diffusivity of silicon, which falls
+about as T^-1.8 (Design of a Digital Temperature Sensor based on Thermal
+Diffusivity in a Nanoscale CMOS Technology, section 1.1). The bench ETF is
+first order, so its thermal time constant rises as T^1.8 with T in kelvin,
+and its phase is atan(2 pi 80 kHz tau(T)), scaled to 40 deg at 125 C.
+ring_diffuse/etf.py holds the law, its inverse and its slope, and refuses a
+temperature outside -55 to 150 C. The table below gives the law at the
+temperatures that the benches use.
+
+==============  ==========  ============
+Temperature     ETF phase   Slope
+==============  ==========  ============
+-40 C           17.757 deg  0.1285 deg/K
+0 C             23.066 deg  0.1361 deg/K
+27 C            26.775 deg  0.1382 deg/K
+85 C            34.741 deg  0.1348 deg/K
+125 C           40.000 deg  0.1275 deg/K
+==============  ==========  ============
+
+7.2 Trim
+~~~~~~~~
+
+The phase that the estimator returns carries the signal path's lag, about
+0.4 to 0.6 deg, which is 3 to 5 K. A single-point trim removes it: the part
+converts at one known die temperature, 27 C in this datasheet, and the
+error of that reading against the law is stored as a trim file. Every later
+reading of the same part has the stored error subtracted before the law is
+inverted. The trim is a constant of one part, so the file and the record
+both name the part, and the estimator refuses a trim of another::
+
+   # ring-diffuse single-point trim
+   corner          typical
+   netlist         extracted
+   seed            none
+   temperature_c   27.00
+   phase_error_deg 0.5364
+
+The record lines that name the part are given below. They come before the
+periods line, and a record without them is still read for phase, but takes
+no trim.
+
+===================  ========================================================
+Line                 Content
+===================  ========================================================
+corner NAME          corner of the run
+netlist KIND         model, schematic or extracted (any drawn cell from its
+                     layout)
+seed N               mismatch seed, or none where no sample was drawn
+===================  ========================================================
+
+``python3 -m ring_diffuse.estimator RECORD --take-trim 27 --write FILE``
+takes a trim, and ``python3 -m ring_diffuse.estimator RECORD --trim FILE``
+prints the phase, the trimmed phase and temperature_c. A trim file that
+lacks a field, repeats one, holds an unknown or garbled one or a
+temperature outside the law's range, or names another corner, netlist or
+seed than the record, is refused with its reason.
+
+7.3 Temperature error on the model
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The temperature command keeps each corner's process and supply, runs the
+model's block decks at -40, 0, 27, 85 and 125 C (each set by a .temp line
+after the corner's header, so the corner's own temperature applies to
+none of them), and converts the ETF's phase at each temperature eight times
+over 80 periods (1 kS/s), once at each of the resolution command's eight
+ring-frequency shifts, with noise on and seed 1. The mean error of the
+eight at 27 C is the trim. Each error after trim is turned into kelvin with
+the law's slope at its own temperature. The error row holds the worst mean
+of eight over the five temperatures, and the resolution row the worst
+spread of the eight about their mean. The table below gives the figures of
+the whole .ci/run of commit e46925c, temperature command at each corner.
+
+===========  ==============================  ==============================  ==============================
+Temperature  slow                            typical                         fast
+             error, after trim, spread       error, after trim, spread       error, after trim, spread
+===========  ==============================  ==============================  ==============================
+-40 C        +0.564 deg, +0.16 K, 0.93 K     +0.461 deg, -0.26 K, 0.73 K     +0.366 deg, -0.57 K, 0.66 K
+0 C          +0.618 deg, +0.54 K, 1.28 K     +0.399 deg, -0.70 K, 0.73 K     +0.379 deg, -0.45 K, 0.32 K
+27 C         +0.544 deg, trim, 1.44 K        +0.494 deg, trim, 0.77 K        +0.440 deg, trim, 0.49 K
+85 C         +0.597 deg, +0.39 K, 1.60 K     +0.472 deg, -0.17 K, 0.73 K     +0.495 deg, +0.41 K, 0.71 K
+125 C        +0.460 deg, -0.66 K, 2.09 K     +0.594 deg, +0.78 K, 1.38 K     +0.488 deg, +0.37 K, 0.52 K
+===========  ==============================  ==============================  ==============================
+
+"Error" is the mean phase error of the eight conversions before trim,
+"after trim" their mean error in kelvin after the 27 C trim has been
+subtracted, and "spread" their rms about that mean in kelvin. The trims are
+0.544, 0.494 and 0.440 deg at slow, typical and fast. The error after trim
+stays within 0.78 K at every corner and temperature, so the
+temperature_error row is met. The spread is largest at 125 C, where the
+transconductance has fallen from 292, 308 and 313 uS at 27 C to 245, 251
+and 247 uS and the input noise has risen from 24 to 28 nV/rtHz, so the
+loop's gain is lowest and its noise highest. The resolution row reads 2.09,
+1.38 and 0.71 K there and misses its 1.2 K at slow and typical; it stays in
+signoff/pending with those figures (doc/failures.rst, 10.2). At 0.128 deg a
+kelvin, 1.2 K asks for 0.153 deg rms at 40 deg, while the resolution row's
+0.4 deg rms over the whole sweep is met with 0.183 deg at slow. Each
+figure is one draw of the model's noise with seed 1. Rerun with seeds 1 to
+16 on the same block parameters, the model keeps the mean error after trim
+within 0.85 K at every temperature and corner, but one mean of eight
+conversions moves by 0.6 to 0.7 K from seed to seed at slow, and the worst
+error after trim exceeds 1 K in 10 of 16 draws at slow, 2 at typical and
+1 at fast (doc/failures.rst, 10.2). The error row is therefore met on this
+draw without margin at slow.
+
+.. image:: temperature_error.png
+
+7.4 Temperature error on transistors
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``make temperature-loop`` runs the whole loop deck with the drawn core
+extracted at tt and 1.8 V at -40, 27 and 125 C, the ETF at the law's phase
+for each, and reads a 48-period record after four HOLD periods. A transient
+is noiseless, so the words' integer final state carries one fixed capture
+error of 0.14 to 0.17 deg rms, about three times the drift that the run
+looks for. The final state is therefore read from the rings' interpolated
+tap edges, in which every capture's fraction cancels, and the estimator
+takes it in place of the integer one. The 27 C record gives the trim,
+which is written as a trim file and applied to all three records through
+the estimator. The table below gives the run of a clean clone of commit
+74fd418, whose rd_cmfb is the one that the rows of section 4 judge.
+
+=============  =========  =========  =========  ==========  ==========  =========
+Temperature    ETF        Words      Exact      Error       After trim  After trim
+=============  =========  =========  =========  ==========  ==========  =========
+-40 C          17.757     18.533     18.397     +0.640 deg  -0.254 deg  -1.97 K
+27 C           26.775     27.836     27.669     +0.894 deg  0 (trim)    0 (trim)
+125 C          40.000     40.988     40.889     +0.889 deg  -0.005 deg  -0.04 K
+=============  =========  =========  =========  ==========  ==========  =========
+
+The phases are in degrees, "Words" is the estimate from the integer final
+state and "Exact" from the edges' one. After the trim the circuit reads
+1.97 K low at -40 C and 0.04 K low at 125 C, and the words alone give
+-2.22 and -0.57 K. At -40 C this is twice the 1 K that the model's
+temperature_error row allows, and no row judges the transistors' figure.
+The model at the typical corner, from block runs at the same three
+temperatures, puts the error before trim at +0.461, +0.494 and +0.594 deg,
+so it predicts -0.26 and +0.78 K after trim, while the transistors' errors
+lie 0.18 to 0.40 deg above the model's and their drift from 27 to -40 C is
+about eight times the model's. The same run on the rd_cmfb before the
+capture-range redesign (commit 6fc265c) read +0.786, +0.856 and +0.990 deg
+before trim, -0.55 and +1.05 K after it, so the centre loop alone moved
+the cold end's reading after trim by 0.18 deg (1.4 K). The cause of the cold-end drift
+is not isolated (doc/failures.rst, 10.3).
+
+The three decks ran at once on one thread each and took 38.5, 39.2 and
+34.9 CPU minutes (-40, 27 and 125 C), and the make target 39.3 minutes of
+wall time and 112.9 CPU minutes on this eight-core machine, with make demo
+beside it for its first 15 minutes and two loop decks for 15 minutes
+after that.

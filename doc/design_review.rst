@@ -342,3 +342,89 @@ and the README gives its figures.
        configuration started first with the drawn cells beside it
        (doc/failures.rst, 3.5).
      - the README's time table and signoff/pending (loop_cpu_time).
+
+5. Review of the capture range, trim and temperature plan
+---------------------------------------------------------
+
+The centre-current loop's capture range was measured with a DC current taken
+from and given to both demodulator outputs in the centre bench's chain, and
+that finding (DR25) and the trim and temperature plan were then read by one
+reviewer who had no part in them. The table below keeps the six findings
+with the fix taken and the run that covers each.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 32 8 28 27
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR25
+     - The centre loop reached too little on the starved side. I0 stayed
+       within 15 % of 2 uA only up to 1.0 uA taken a side at typical, less
+       at slow, and 1.0 uA at fast, and two of the 30 seeds of the centre
+       bench at slow read -35.2 and -17.3 %. The fixed 0.6 uA into the VCTL
+       diode kept VCTL from falling far enough.
+     - high
+     - The fixed current is gone. A pair on one sink unit compares the
+       integrator with VBN, and its integrator side feeds the VCTL diode
+       through a PMOS mirror, so the four trim units take 0 to 16 uA
+       (doc/failures.rst, 9.5).
+     - rows capture_taken and capture_given at every corner;
+       centre_current_mismatch at every corner; the planted fault
+       cmfb_half_tail (the drive's tail at half width), caught by
+       capture_given.
+   * - DR26
+     - Stability was shown only at the working point, while the loop's gain
+       follows the drive's current (47 kHz with 1.0 uA taken to 119 kHz
+       with 2.5 uA given at typical).
+     - high
+     - The pair's gain is highest at its balance and falls towards both
+       ends, and the error current into the integrator is cut to
+       0.125 uA, so the unity gain runs from 37.1 to 62.3 kHz over the
+       range at the three corners and reaches 78.1 kHz at ss, 1.62 V,
+       -40 C with low passives.
+     - the cmfb bench's figures at 2.5 uA taken and given, held by rows of
+       their own at every corner.
+   * - DR27
+     - The start-up detector was a second floor on the starved side: it
+       released only while the drive passed more than its reference
+       current, so with 1.5 uA taken at typical INT was held at 0.61 V.
+     - high
+     - The start-up path compares a copy of the drive's current with 0.07
+       to 0.1 uA and mirrors the deficit into the integrator. The drive
+       passes at least 0.25 uA at either end of the range, so the path is
+       off there.
+     - the capture bench prints the start-up path's current at both
+       extremes, held by rows of their own at every corner; row startup.
+   * - DR28
+     - The temperature rows assumed one slope and an averaging that does
+       not happen: eight conversions that share one ring frequency share
+       their capture bias (0.18 deg rms at G = 21, 1.6 K after trim).
+     - high
+     - Each phase error is turned into kelvin with the law's slope at its
+       own temperature, and each temperature's eight conversions run over
+       the resolution command's eight ring-frequency shifts.
+     - the temperature command at every corner (rows temperature_error and
+       temperature_resolution); tests/test_temperature.py.
+   * - DR29
+     - A transient is noiseless, so each 48-period record of the
+       temperature loop carries one fixed capture error of 0.14 to 0.17 deg
+       rms, three times the lag drift that the run is meant to find.
+     - medium-high
+     - make temperature-loop reads the final state from the rings'
+       interpolated tap edges and gives it to the estimator in place of the
+       words' integer state.
+     - make temperature-loop (section 7 of the datasheet);
+       tests/test_temperature_loop.py and tests/test_estimator.py.
+   * - DR30
+     - A trim file that named only the corner, temperature and error would
+       pass a trim from one mismatch sample to another of the same corner
+       and leave about 1.2 K.
+     - medium
+     - Records and trim files name the corner, the netlist (model,
+       schematic or extracted) and the mismatch seed, and the estimator
+       refuses a trim of another part.
+     - tests/test_trim.py (trims of another corner, seed and netlist).

@@ -541,3 +541,121 @@ figure names the run that gave it.
    the three corners), and at the crossings slow_passives_low and
    fast_low_supply every range row read at most 1.34 % and the rings
    reached 7.93 MHz at 145 % of the high extreme.
+
+9.5 Capture range of the centre loop
+   With a DC current taken from both demodulator outputs in the centre
+   bench's chain (schematic, signoff sim, commit a187565), the centre
+   current stayed within 15 % of 2 uA only up to 1.0 uA taken a side at
+   typical (-21.4 % at 1.5 uA), less at slow (-16.1 % at 1.0 uA) and 1.0 uA
+   at fast (-16.6 % at 1.5 uA), and the centre bench's 30 seeds at slow
+   read a 3 sigma of -25.7 to +22.1 % with seeds at -35.2 and -17.3 %. The
+   fixed 0.6 uA into the VCTL diode kept VCTL from falling far enough to
+   turn the trim units off, and the start-up detector, which released only
+   while the drive passed more than its reference current, held the
+   integrator on the starved side as well. The drive is now a pair on one
+   sink unit that compares the integrator with VBN, whose integrator side
+   feeds the VCTL diode through a PMOS mirror, so the diode takes 0 to
+   2 uA with no fixed share and the loop's gain is highest at the working
+   point. The loop's unity gain is the drive device's gm/Id times the error
+   current that reaches the integrator over its capacitance, so the sense
+   now copies a quarter of each ring's current behind an lvt cascode on
+   VBN, the fold is eight to one and the reference a sixteenth of a sink
+   unit (0.125 uA). The start-up path now compares a copy of the drive's
+   current with 0.07 to 0.1 uA and mirrors the deficit forty times into the
+   integrator, and the drive passes at least 0.25 uA at either end of the
+   range, so the path is off there. The capture rows then read +3.8 / +2.3
+   / -1.5 % with 2.5 uA taken and +4.0 / +2.5 / -1.3 % with 2.5 uA given
+   (slow / typical / fast), the start-up path passed at most 1.3 pA, and
+   the unity gain ran from 37.1 to 62.3 kHz over the range (signoff sim
+   capture and cmfb at each corner). The attempts on the way were these.
+
+   - A fold output of two series 8/8 units in weak inversion moved the
+     centre current from +2.6 % at slow to -10.1 % at fast. Long 2/16
+     units in strong inversion track over the corners.
+   - A fold output of one device, or a 4 to 1 fold with 6.4 pF and a
+     larger reference, left Newton failing at every corner, and its
+     pseudo-transient ended off balance.
+   - A drive device 16 um long gave a flat 42 kHz, and 8 um long a start-up
+     of 19.27 us at slow. 6 um is kept.
+   - A start-up source from a VBP unit switched by the detector met the
+     start-up row, but two to three of 30 slow seeds then fell back to a
+     pseudo-transient operating point. With the present start-up, one
+     20/1 mirror device (about five times at 0.1 uA) gave 27.9 us at slow,
+     four gave 22.0 us, and eight give 14.27 / 15.96 / 14.42 us.
+   - The integrator now carries 0.125 uA, so the benches' 1 mV balance
+     check allowed a 13 % error. The check is now 0.02 mV in 200 ns, and a
+     refused operating point is retried with other gmin steps and reltol
+     values. The VCTL nodeset follows the supply, since VBN falls about
+     0.2 V a volt of supply.
+
+   The planted fault cmfb_half_tail enters the drive's tail at half its
+   width, which caps the trim units near their working point. With 2.5 uA
+   given the centre current then reads +113.5 to +116.7 %, and
+   capture_given fails at every corner. rd_cmfb now draws 3.90, 4.05 and
+   4.20 uA at slow, typical and fast (centre bench), against 3.5 to 3.8 uA
+   before. Sections 9.2 and 9.3 describe the loop before this change.
+
+10. Temperature
+---------------
+
+10.1 Law refused its own end point
+   The inverse of the ETF law refused the phase that the law gives at
+   150 C, because rounding put the result at 150.00000000000006 C, just
+   outside the law's range (tests/test_etf.py). The range is now checked on
+   the phase, between the law's phases at -55 and 150 C, and the result is
+   held inside the range.
+
+10.2 Temperature rows on one noise draw
+   The temperature command's first runs, before the capture-range redesign
+   of rd_cmfb (signoff sim temperature at each corner, working tree of
+   commit 974b676), read an error after trim of +1.82, -0.59 and +1.08 K
+   and a resolution of 2.53, 1.14 and 0.60 K rms at slow, typical and
+   fast. On the present rd_cmfb the whole .ci/run of a clean clone of
+   commit 74fd418 read -0.66, +0.78 and -0.57 K and 2.09, 1.38 and
+   0.71 K rms, so the error row is met and the resolution row misses at
+   slow and typical, both worst at 125 C.
+
+   Each figure is one draw of the model's noise (seed 1). The model was
+   rerun outside the project on that run's block parameters with seeds 1
+   to 16 (a script that calls ring_diffuse.temperature's conversion and
+   trim on each temperature's model.par). Over those seeds the worst error
+   after trim exceeds 1 K in 10 of 16 draws at slow (up to 2.34 K), 2 at
+   typical (1.15 K) and 1 at fast (1.12 K), and the resolution exceeds
+   1.2 K in 16, 7 and 0 of 16. The mean error after trim over the seeds
+   stays within 0.85 K at slow, 0.46 K at typical and 0.33 K at fast, so
+   the circuit's own drift is inside the row; what misses is the scatter
+   of one mean of eight conversions, 0.61 to 0.71 K from seed to seed at
+   slow, to which the trim's own mean of eight adds as much. The spread of
+   one conversion is largest at 125 C, where the transconductance has
+   fallen by 16 to 18 % against 27 C and the input noise has risen to
+   28 nV/rtHz, and at slow, where the open-loop gain is lowest
+   (21.5 counts a period at ss, 1.62 V and -40 C in the openloop
+   command). At
+   0.128 deg a kelvin the 1.2 K row asks for 0.153 deg rms at 40 deg.
+
+   No fix was tried; this is the first attempt's record. The seed stays
+   the resolution command's, since a seed chosen after the result would
+   bias the rows. The resolution row stays in signoff/pending with its
+   figures. The error row is met on this draw, and with 10 of 16 draws
+   over 1 K at slow it is met by the draw and not with margin: a finer
+   phase resolution at the hot end and the slow corner would narrow both
+   rows, and a trim averaged over more conversions would narrow the error.
+
+10.3 Transistor loop reads 2 K low at -40 C after trim
+   make temperature-loop on a clean clone of commit 74fd418 (tt, 1.8 V,
+   48-period records with the final state read from the ring edges) read
+   phase errors of +0.640, +0.894 and +0.889 deg at -40, 27 and 125 C.
+   After the 27 C trim that is -0.254 deg, or -1.97 K, at -40 C and
+   -0.04 K at 125 C. No row judges the transistors' temperature error, but
+   the cold end is twice the 1 K that the model's row allows. The model at
+   typical, from block runs at the same temperatures, reads +0.461, +0.494
+   and +0.594 deg, so the transistors lie 0.18 to 0.40 deg above it and
+   drift about eight times as much from 27 to -40 C. The same target on
+   the rd_cmfb before section 9.5's redesign (commit 6fc265c) read -0.55
+   and +1.05 K, so the centre loop's change alone moved the cold end by
+   0.18 deg after trim, although the loop holds only the rings' common
+   mode. The cause is not isolated and no fix was tried. Runs that would
+   isolate it and were not made: the model with the transistor deck's
+   heater power and open-loop gain at each temperature, the -40 C deck
+   with the ETF amplitude of 27 C, and a longer record at -40 C to tell a
+   drift of the lag from a pattern of the noiseless loop.
