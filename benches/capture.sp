@@ -63,82 +63,50 @@ XLB2   oscb2  0  0  vdd  vdd  oscb2n  sky130_fd_sc_hd__inv_1
 *------------------------------------------------------------------------------
 * Each extreme is an operating point taken as the start of a short
 * transient, refused as in the centre bench when INT drifts by 0.02 mV or
-* more and tried again with another gmin and reltol.
+* more and tried again with another gmin and reltol. No figure of a side is
+* printed when all eight of its tries are refused.
 .control
 set num_threads=1
 save v(xcmfb.int) i(vsensa) i(vsensb) v(vctl) @m.xcmfb.xmst0.msky130_fd_pr__pfet_01v8[id] @m.xcmfb.xmst1.msky130_fd_pr__pfet_01v8[id] @m.xcmfb.xmst2.msky130_fd_pr__pfet_01v8[id] @m.xcmfb.xmst3.msky130_fd_pr__pfet_01v8[id] @m.xcmfb.xmst4.msky130_fd_pr__pfet_01v8[id] @m.xcmfb.xmst5.msky130_fd_pr__pfet_01v8[id] @m.xcmfb.xmst6.msky130_fd_pr__pfet_01v8[id] @m.xcmfb.xmst7.msky130_fd_pr__pfet_01v8[id] @m.xcmfb.xmv0.msky130_fd_pr__nfet_01v8_lvt[id] @m.xcmfb.xmnr0.msky130_fd_pr__nfet_01v8[id]
 
-* taken
-alter ita dc = 2.5u
-alter itb dc = 2.5u
-set balanced = 0
-foreach tolerance 1e-3 1e-4
-  foreach conductance 1e-12 1e-13 1e-14 1e-11
-    if $balanced = 0
-      option gmin=$conductance reltol=$tolerance
-      tran 2n 200n
-      meas tran ia find i(vsensa) at=0
-      meas tran ib find i(vsensb) at=0
-      let startup_path = @m.xcmfb.xmst0.msky130_fd_pr__pfet_01v8[id] + @m.xcmfb.xmst1.msky130_fd_pr__pfet_01v8[id] + @m.xcmfb.xmst2.msky130_fd_pr__pfet_01v8[id] + @m.xcmfb.xmst3.msky130_fd_pr__pfet_01v8[id] + @m.xcmfb.xmst4.msky130_fd_pr__pfet_01v8[id] + @m.xcmfb.xmst5.msky130_fd_pr__pfet_01v8[id] + @m.xcmfb.xmst6.msky130_fd_pr__pfet_01v8[id] + @m.xcmfb.xmst7.msky130_fd_pr__pfet_01v8[id]
-      meas tran startup find startup_path at=0
-      meas tran drive find @m.xcmfb.xmv0.msky130_fd_pr__nfet_01v8_lvt[id] at=0
-      meas tran detector find @m.xcmfb.xmnr0.msky130_fd_pr__nfet_01v8[id] at=0
-      meas tran vctl_v find v(vctl) at=0
-      meas tran int_start find v(xcmfb.int) at=0
-      meas tran int_end find v(xcmfb.int) at=200n
-      let drift_mv = 1e3 * abs(int_end - int_start)
-      if drift_mv < 0.02
-        set balanced = 1
-        let dev_pct = 100 * (0.5e6 * (ia + ib) - 2) / 2
-        let startup_na = abs(startup) * 1e9
-        let drive_ua = drive * 1e6
-        let detector_ua = detector * 1e6
-        echo "capture_taken_drift_mv = $&drift_mv"
-        echo "capture_taken_dev_pct = $&dev_pct"
-        echo "capture_startup_taken_na = $&startup_na"
-        echo "capture_taken_vctl_v = $&vctl_v"
-        echo "capture_taken_drive_ua = $&drive_ua"
-        echo "capture_taken_detector_ua = $&detector_ua"
-      else
-        echo "taken: operating point refused at gmin $conductance and reltol $tolerance, INT drifts $&drift_mv mV"
-      end
-    end
-  end
-end
-
-* given
-alter ita dc = -2.5u
-alter itb dc = -2.5u
-set balanced = 0
-foreach tolerance 1e-3 1e-4
-  foreach conductance 1e-12 1e-13 1e-14 1e-11
-    if $balanced = 0
-      option gmin=$conductance reltol=$tolerance
-      tran 2n 200n
-      meas tran ia find i(vsensa) at=0
-      meas tran ib find i(vsensb) at=0
-      let startup_path = @m.xcmfb.xmst0.msky130_fd_pr__pfet_01v8[id] + @m.xcmfb.xmst1.msky130_fd_pr__pfet_01v8[id] + @m.xcmfb.xmst2.msky130_fd_pr__pfet_01v8[id] + @m.xcmfb.xmst3.msky130_fd_pr__pfet_01v8[id] + @m.xcmfb.xmst4.msky130_fd_pr__pfet_01v8[id] + @m.xcmfb.xmst5.msky130_fd_pr__pfet_01v8[id] + @m.xcmfb.xmst6.msky130_fd_pr__pfet_01v8[id] + @m.xcmfb.xmst7.msky130_fd_pr__pfet_01v8[id]
-      meas tran startup find startup_path at=0
-      meas tran drive find @m.xcmfb.xmv0.msky130_fd_pr__nfet_01v8_lvt[id] at=0
-      meas tran detector find @m.xcmfb.xmnr0.msky130_fd_pr__nfet_01v8[id] at=0
-      meas tran vctl_v find v(vctl) at=0
-      meas tran int_start find v(xcmfb.int) at=0
-      meas tran int_end find v(xcmfb.int) at=200n
-      let drift_mv = 1e3 * abs(int_end - int_start)
-      if drift_mv < 0.02
-        set balanced = 1
-        let dev_pct = 100 * (0.5e6 * (ia + ib) - 2) / 2
-        let startup_na = abs(startup) * 1e9
-        let drive_ua = drive * 1e6
-        let detector_ua = detector * 1e6
-        echo "capture_given_drift_mv = $&drift_mv"
-        echo "capture_given_dev_pct = $&dev_pct"
-        echo "capture_startup_given_na = $&startup_na"
-        echo "capture_given_vctl_v = $&vctl_v"
-        echo "capture_given_drive_ua = $&drive_ua"
-        echo "capture_given_detector_ua = $&detector_ua"
-      else
-        echo "given: operating point refused at gmin $conductance and reltol $tolerance, INT drifts $&drift_mv mV"
+* 2.5 uA taken from each output, then given to it
+set sides = ( taken given )
+set currents = ( 2.5e-6 -2.5e-6 )
+foreach point 1 2
+  set side = $sides[$point]
+  alter ita dc = $currents[$point]
+  alter itb dc = $currents[$point]
+  set balanced = 0
+  foreach tolerance 1e-3 1e-4
+    foreach conductance 1e-12 1e-13 1e-14 1e-11
+      if $balanced = 0
+        option gmin=$conductance reltol=$tolerance
+        tran 2n 200n
+        meas tran ia find i(vsensa) at=0
+        meas tran ib find i(vsensb) at=0
+        let startup_path = @m.xcmfb.xmst0.msky130_fd_pr__pfet_01v8[id] + @m.xcmfb.xmst1.msky130_fd_pr__pfet_01v8[id] + @m.xcmfb.xmst2.msky130_fd_pr__pfet_01v8[id] + @m.xcmfb.xmst3.msky130_fd_pr__pfet_01v8[id] + @m.xcmfb.xmst4.msky130_fd_pr__pfet_01v8[id] + @m.xcmfb.xmst5.msky130_fd_pr__pfet_01v8[id] + @m.xcmfb.xmst6.msky130_fd_pr__pfet_01v8[id] + @m.xcmfb.xmst7.msky130_fd_pr__pfet_01v8[id]
+        meas tran startup find startup_path at=0
+        meas tran drive find @m.xcmfb.xmv0.msky130_fd_pr__nfet_01v8_lvt[id] at=0
+        meas tran detector find @m.xcmfb.xmnr0.msky130_fd_pr__nfet_01v8[id] at=0
+        meas tran vctl_v find v(vctl) at=0
+        meas tran int_start find v(xcmfb.int) at=0
+        meas tran int_end find v(xcmfb.int) at=200n
+        let drift_mv = 1e3 * abs(int_end - int_start)
+        if drift_mv < 0.02
+          set balanced = 1
+          let dev_pct = 100 * (0.5e6 * (ia + ib) - 2) / 2
+          let startup_na = abs(startup) * 1e9
+          let drive_ua = drive * 1e6
+          let detector_ua = detector * 1e6
+          echo "capture_{$side}_drift_mv = $&drift_mv"
+          echo "capture_{$side}_dev_pct = $&dev_pct"
+          echo "capture_startup_{$side}_na = $&startup_na"
+          echo "capture_{$side}_vctl_v = $&vctl_v"
+          echo "capture_{$side}_drive_ua = $&drive_ua"
+          echo "capture_{$side}_detector_ua = $&detector_ua"
+        else
+          echo "$side: operating point refused at gmin $conductance and reltol $tolerance, INT drifts $&drift_mv mV"
+        end
       end
     end
   end

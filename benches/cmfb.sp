@@ -79,36 +79,13 @@ VLOAD  vctlj  vctlg  0
 set num_threads=1
 save v(xcmfb.int) v(vctl) v(vctlj) i(vinj) i(vload)
 
-foreach point 0 1 2
-  if $point = 0
-    set take = 0
-    set drift_name = cmfb_int_drift_mv
-    set ugf_name = cmfb_ugf_khz
-    set pm_name = cmfb_pm_deg
-    set gm_name = cmfb_gm_db
-    set f180_name = cmfb_f180_mhz
-    set dc_name = cmfb_dc_db
-  end
-  if $point = 1
-    set take = 2.5u
-    set drift_name = cmfb_taken_int_drift_mv
-    set ugf_name = cmfb_taken_ugf_khz
-    set pm_name = cmfb_taken_pm_deg
-    set gm_name = cmfb_taken_gm_db
-    set f180_name = cmfb_taken_f180_mhz
-    set dc_name = cmfb_taken_dc_db
-  end
-  if $point = 2
-    set take = -2.5u
-    set drift_name = cmfb_given_int_drift_mv
-    set ugf_name = cmfb_given_ugf_khz
-    set pm_name = cmfb_given_pm_deg
-    set gm_name = cmfb_given_gm_db
-    set f180_name = cmfb_given_f180_mhz
-    set dc_name = cmfb_given_dc_db
-  end
-  alter ita dc = $take
-  alter itb dc = $take
+* the working point, then 2.5 uA taken from each output and given to it
+set prefixes = ( cmfb cmfb_taken cmfb_given )
+set currents = ( 0 2.5e-6 -2.5e-6 )
+foreach point 1 2 3
+  set prefix = $prefixes[$point]
+  alter ita dc = $currents[$point]
+  alter itb dc = $currents[$point]
 
   * balance check
   * When Newton fails, ngspice falls back to a pseudo-transient whose end
@@ -129,7 +106,7 @@ foreach point 0 1 2
         let int_drift_mv = 1e3 * abs(int_end - int_start)
         if int_drift_mv < 0.02
           set balanced = 1
-          echo "$drift_name = $&int_drift_mv"
+          echo "{$prefix}_int_drift_mv = $&int_drift_mv"
         else
           echo "operating point refused at gmin $conductance and reltol $tolerance: INT drifts $&int_drift_mv mV"
         end
@@ -172,8 +149,8 @@ foreach point 0 1 2
   end
   if $balanced = 1
     if found = 1
-      echo "$ugf_name = $&ugf_khz"
-      echo "$pm_name = $&pm_deg"
+      echo "{$prefix}_ugf_khz = $&ugf_khz"
+      echo "{$prefix}_pm_deg = $&pm_deg"
     else
       echo "no unity-gain crossing between 10 Hz and 1 GHz"
     end
@@ -197,8 +174,8 @@ foreach point 0 1 2
   end
   if $balanced = 1
     if found = 1
-      echo "$gm_name = $&gm_db"
-      echo "$f180_name = $&f180_mhz"
+      echo "{$prefix}_gm_db = $&gm_db"
+      echo "{$prefix}_f180_mhz = $&f180_mhz"
     else
       let phase_min_deg = vecmin(loop_deg)
       echo "the phase stays above -180 degrees up to 1 GHz, lowest $&phase_min_deg degrees"
@@ -206,7 +183,7 @@ foreach point 0 1 2
   end
   let dc_db = loop_db[0]
   if $balanced = 1
-    echo "$dc_name = $&dc_db"
+    echo "{$prefix}_dc_db = $&dc_db"
   end
 end
 .endc
