@@ -31,15 +31,18 @@ $(RTL_BUILD)/rd_control_ng.so: $(RTL_SRC)
 #------------------------------------------------------------------------------
 # drawn cells
 #------------------------------------------------------------------------------
-layout: build/layout/rd_cco_pair.gds build/layout/rd_gm.gds
+DRAWN := $(basename $(notdir $(filter-out layout/devices.py layout/snapshot.py,$(wildcard layout/*.py))))
+
+layout: $(DRAWN:%=build/layout/%.gds)
 
 build/layout/%.gds: layout/%.py layout/devices.py
 	$(PYTHON) layout/$*.py $@
 
 # The pictures are committed, so they are remade only when asked for.
-snapshot: build/layout/rd_cco_pair.gds build/layout/rd_gm.gds
-	klayout -zz -rd gds=build/layout/rd_cco_pair.gds -rd png=doc/rd_cco_pair_layout.png -r layout/snapshot.py
-	klayout -zz -rd gds=build/layout/rd_gm.gds -rd png=doc/rd_gm_layout.png -r layout/snapshot.py
+snapshot: layout
+	for cell in $(DRAWN); do \
+	    klayout -zz -rd gds=build/layout/$$cell.gds -rd png=doc/$${cell}_layout.png -r layout/snapshot.py || exit 1; \
+	done
 
 # datasheet plots from a whole run's build folder, also committed
 plots:

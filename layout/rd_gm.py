@@ -7,7 +7,7 @@ import sys
 import klayout.db as db
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from devices import Pen  # noqa: E402
+from devices import Pen, dummy, gate_bar, li_drop, snap, strap  # noqa: E402
 
 #------------------------------------------------------------------------------
 # floorplan in um
@@ -46,36 +46,8 @@ RES_PITCH   = 6.33
 
 
 #------------------------------------------------------------------------------
-# helpers
+# supply taps
 #------------------------------------------------------------------------------
-def strap(pen, x, y1, y2, bus_y):
-    """Mcons up a contact column, met1 over it and a via onto the met2 bus at bus_y."""
-    count = int((y2 - y1 - 0.6) / 0.5) + 1
-    first = (y1 + y2) / 2 - (count - 1) * 0.25
-    for k in range(count):
-        pen.square("mcon", x, first + 0.5 * k, 0.17)
-    pen.box("m1", x - 0.145, first - 0.145, x + 0.145, first + 0.5 * (count - 1) + 0.145)
-    pen.stack(x, bus_y, "m1", "m2")
-
-
-def gate_bar(pen, gates, y_edge, y_bar, label=None):
-    """Gates joined by a poly bar centred at y_bar, contacted under a met1 line."""
-    below = y_bar < y_edge
-    for x1, x2 in gates:
-        pen.box("poly", x1, y_edge, x2, y_bar + (-0.25 if below else 0.25))
-    x_low, x_high = gates[0][0], gates[-1][1]
-    pen.box("poly", x_low, y_bar - 0.25, x_high, y_bar + 0.25)
-    pen.box("npc", x_low - 0.1, y_bar - 0.35, x_high + 0.1, y_bar + 0.35)
-    for x1, x2 in gates:
-        x = (x1 + x2) / 2
-        pen.square("licon", x, y_bar, 0.17)
-        pen.box("li", x - 0.125, y_bar - 0.185, x + 0.125, y_bar + 0.185)
-        pen.square("mcon", x, y_bar, 0.17)
-    pen.box("m1", x_low, y_bar - 0.2, x_high, y_bar + 0.2)
-    if label:
-        pen.text("m1", label, (x_low + x_high) / 2, y_bar)
-
-
 def tap_line(pen, kind, x1, x2, y):
     """Tap strip at y with met1 along it, out to the supply straps."""
     pen.tap(kind, x1, y, x2, y + 0.34)
@@ -86,27 +58,6 @@ def tap_line(pen, kind, x1, x2, y):
     pen.box("m1", LEFT_RAIL - 0.3, y - 0.03, RIGHT_RAIL + 0.3, y + 0.37)
     for xr in (LEFT_RAIL, RIGHT_RAIL):
         pen.stack(xr, y + 0.17, "m1", "m2")
-
-
-def snap(value):
-    return round(value / 0.01) * 0.01
-
-
-def li_drop(pen, x, y_from, y_to):
-    pen.box("li", x - 0.085, min(y_from, y_to), x + 0.085, max(y_from, y_to))
-
-
-def dummy(pen, x, yd, w, length, kind, y_tap):
-    """Dummy finger on its own diffusion, gate and both ends down to the tap at y_tap."""
-    mos = pen.mos(x, yd, w, [length], kind, implant=False)
-    for xc in mos.contacts:
-        li_drop(pen, xc, y_tap + 0.17, yd + 1.0)
-    x1, x2 = mos.gates[0]
-    pen.box("poly", x1, y_tap + 0.8, x2, yd)
-    pen.square("licon", (x1 + x2) / 2, y_tap + 1.05, 0.17)
-    pen.box("npc", x1 - 0.1, y_tap + 0.7, x2 + 0.1, y_tap + 1.4)
-    pen.box("li", mos.contacts[0] - 0.085, y_tap + 0.9, mos.contacts[1] + 0.085, y_tap + 1.2)
-    return mos
 
 
 #------------------------------------------------------------------------------
