@@ -29,12 +29,4 @@ XMP3   VBPC   VBPC  VDD    VDD  sky130_fd_pr__pfet_01v8_lvt  w=1     l=2    ad=0
 * Conducts only while IBIAS sits a threshold above VBNC, as it does in the
 * zero-current state where nothing sinks the reference. Off once VBNC is up.
 XMS    VDD    IBIAS VBNC   VSS  sky130_fd_pr__nfet_01v8      w=0.42  l=1    ad=0.122 as=0.122 pd=1.42   ps=1.42
-
-* estimated wiring, removed once drawn
-CW1    N0     VSS    2f
-CW2    N1     VSS    2f
-CW3    P1     VSS    2f
-CW4    P2     VSS    2f
-CW5    N3     VSS    2f
-CW6    VBN    VSS    5f
 .ends
