@@ -67,24 +67,4 @@ XM50  OUTN  GA    IB    VSS  sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.122 
 XM51  OUTP  GB    IB    VSS  sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XM52  OUTN  GB    IA    VSS  sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
-* estimated wiring, removed once drawn
-CW1   SELN  VSS   1f
-CW2   R45N  VSS   1f
-CW3   R0N   VSS   1f
-CW4   REFS  VSS   2f
-CW5   X1    VSS   1f
-CW6   X2    VSS   1f
-CW7   X3    VSS   1f
-CW8   Q     VSS   2f
-CW9   QN    VSS   1f
-CW10  GA    VSS   2f
-CW11  GB    VSS   2f
-CW12  GAX   VSS   1f
-CW13  GAD   VSS   1f
-CW14  GBX   VSS   1f
-CW15  GBD   VSS   1f
-CW16  OUTP  VSS   2f
-CW17  OUTN  VSS   2f
-CW18  IA    VSS   2f
-CW19  IB    VSS   2f
 .ends
