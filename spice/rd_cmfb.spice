@@ -86,34 +86,4 @@ XMPC   DET    PX    VDD    VDD  sky130_fd_pr__pfet_01v8_lvt  w=4     l=2     ad=
 XMNR0  DET    VBN   NR     VSS  sky130_fd_pr__nfet_01v8      w=0.42  l=9     ad=0.1218 as=0.1218 pd=1.42   ps=1.42     $ narrow units in series
 XMNR1  NR     VBN   VSS    VSS  sky130_fd_pr__nfet_01v8      w=0.42  l=9     ad=0.1218 as=0.1218 pd=1.42   ps=1.42
 
-* estimated wiring, removed once drawn
-CW1    SNS    VSS   5f
-CW2    SC     VSS   3f
-CW3    SA1    VSS   1f
-CW4    SA2    VSS   1f
-CW5    SA3    VSS   1f
-CW6    SB1    VSS   1f
-CW7    SB2    VSS   1f
-CW8    SB3    VSS   1f
-CW9    PO     VSS   1f
-CW10   TL     VSS   2f
-CW11   PX     VSS   2f
-CW12   VCTL   VSS   10f
-CW14   DET    VSS   1f
-CW15   NR     VSS   1f
-CW16   N1     VSS   1f
-CW17   N2     VSS   1f
-CW18   N3     VSS   1f
-CW19   N4     VSS   1f
-CW20   N5     VSS   1f
-CW21   N6     VSS   1f
-CW22   N7     VSS   1f
-CW23   N8     VSS   1f
-CW24   N9     VSS   1f
-CW25   N10    VSS   1f
-CW26   N11    VSS   1f
-CW27   N12    VSS   1f
-CW28   N13    VSS   1f
-CW29   N14    VSS   1f
-CW30   N15    VSS   1f
 .ends
