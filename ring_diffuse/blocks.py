@@ -3,8 +3,9 @@
 #------------------------------------------------------------------------------
 """Block decks that give the loop model its parameters.
 
-Both decks run at the corner and mismatch sample that signoff sets up. The
-ring deck feeds rd_cco_pair from ideal currents through 10 Mohm and 50 fF,
+Both decks, benches/model_ring.sp and benches/model_chain.sp, run at the
+corner and mismatch sample that signoff sets up, with the current levels and
+the edge moments written into the run folder beside them. The ring deck feeds rd_cco_pair from ideal currents through 10 Mohm and 50 fF,
 as the cco bench does, for each ring's frequency at a few currents, its input
 time constant and its input current noise. The chain deck drives rd_bias,
 rd_gm, rd_demod and rd_cco_pair from the thermopile's 2 x 10 kohm for the
@@ -39,8 +40,8 @@ SETTLED = 150e-9          # s, after an edge, by which the new current has settl
 CYCLES = 1                # whole ring cycles for each settled current
 SLOW_MARGIN = 1.2         # on the slowest cycle, when the chain deck runs again
 
-# ring start, one stage of each ring held low for the operating point
-RING_START = ".ic v({prefix}n0a)=0 v({prefix}n0b)=0"
+RING_DECK  = Path("benches/model_ring.sp")
+CHAIN_DECK = Path("benches/model_chain.sp")
 
 
 class BlockError(RuntimeError):
@@ -168,6 +169,47 @@ def read_columns(path, names):
 
 
 #------------------------------------------------------------------------------
+# decks
+#------------------------------------------------------------------------------
+def subcircuits(text):
+    return {line.split()[1].lower() for line in text.splitlines()
+            if line.lower().startswith(".subckt") and len(line.split()) > 1}
+
+
+def inline(path, root, cells):
+    """Deck lines with its includes in place and $ROOT filled in.
+
+    An include that defines a cell of the netlist is left out, so the cells
+    come from $SIGNOFF_NETLIST alone, as they do for a plain deck. An include
+    without $ROOT names a file that the command writes into its run folder,
+    and is left for ngspice to read there.
+    """
+    lines = []
+    for line in Path(path).read_text().splitlines():
+        fields = line.split()
+        if fields and fields[0].lower() == ".include" and "$ROOT" in line:
+            if len(fields) != 2:
+                raise BlockError(f"{path}: can't read '{line.strip()}'")
+            target = Path(fields[1].replace("$ROOT", str(root)))
+            if not target.is_file():
+                raise BlockError(f"{path} includes {target}, which is missing")
+            if subcircuits(target.read_text()) & cells:
+                continue
+            lines.extend(inline(target, root, cells))
+        else:
+            lines.append(line.replace("$ROOT", str(root)))
+    return lines
+
+
+def deck_text(session, deck, root=None):
+    """A plain deck of benches/ with the run's header and netlist after its title."""
+    root = Path.cwd() if root is None else Path(root)
+    cells = subcircuits(session.netlist.read_text())
+    lines = inline(root / deck, root, cells)
+    return "\n".join([lines[0], session.includes()] + lines[1:]) + "\n"
+
+
+#------------------------------------------------------------------------------
 # measurements
 #------------------------------------------------------------------------------
 def level_schedule(levels):
@@ -264,59 +306,12 @@ def ring_deck(session, levels):
         first = start + 1e-9 if index else 0.0
         wave.append(f"{first:.6g} {level:.6g} {stop:.6g} {level:.6g}")
     pwl = " ".join(wave)
-    stop = bounds[-1][1]
-    loads = "\n".join(
-        f"XL{ring.upper()}{tap}  osc{ring}{tap}  0  0  vload  vload  load{ring}{tap}  sky130_fd_sc_hd__inv_1\n"
-        f"CR{ring.upper()}{tap}  osc{ring}{tap}  0  40f"
-        for ring in "ab" for tap in range(3))
-    return f"""* ring : frequency points, input pole and current noise of rd_cco_pair
-{session.includes()}
-* supplies
-VDD    vdd    0  {session.vdd}
-VLOAD  vload  0  {session.vdd}
-
-* input currents, I0 at the operating point
-IINA   0  ia  dc 2u ac 1 pwl({pwl})
-RSA    ia  0  10meg  noisy=0
-CSA    ia  0  50f
-IINB   0  ib  dc 2u ac 1 pwl({pwl})
-RSB    ib  0  10meg  noisy=0
-CSB    ib  0  50f
-
-* oscillators, the logic's input inverters and routing
-XDUT   vdd 0 ia ib osca0 osca1 osca2 oscb0 oscb1 oscb2 rd_cco_pair
-{loads}
-{RING_START.format(prefix="xdut.")}
-
-.control
-set num_threads=1
-op
-set wr_singlescale
-set wr_vecnames
-ac dec 40 1e5 1e10
-let za = mag(v(ia))
-let zb = mag(v(ib))
-wrdata ring_ac.dat za zb
-
-* Each ring's input current noise, referred through its own input node. It
-* holds the input mirror and diode, not the switching stages' own noise.
-noise v(ia) IINA lin 1 40k 40k 1
-setplot noise1
-let ring_noise_a = inoise_spectrum
-echo "ring_noise_a = $&ring_noise_a"
-noise v(ib) IINB lin 1 40k 40k 1
-setplot noise2
-let ring_noise_b = inoise_spectrum
-echo "ring_noise_b = $&ring_noise_b"
-
-save osca0 osca1 osca2 oscb0 oscb1 oscb2
-tran 1n {stop:.6g} 0 1n
-let suma = v(osca0) + v(osca1) + v(osca2)
-let sumb = v(oscb0) + v(oscb1) + v(oscb2)
-wrdata ring.dat suma sumb
-.endc
-.end
-"""
+    (session.folder / "ring_levels.spice").write_text(
+        "* ring_levels.spice : input current levels of the ring deck\n"
+        f"IINA   0  ia  dc 2u ac 1 pwl({pwl})\n"
+        f"IINB   0  ib  dc 2u ac 1 pwl({pwl})\n"
+        f".csparam ring_stop={bounds[-1][1]:.6g}\n")
+    return deck_text(session, RING_DECK)
 
 
 def ring(session, levels):
@@ -346,10 +341,9 @@ def edge_times(cycle):
 def chain_deck(session, cycle):
     times = edge_times(cycle)
     moments = dict(zip(EDGES, times))
-    stop = times[-1]
 
-    def steps(rising, falling, start_high):
-        level, points = start_high, [f"0 {session.vdd if start_high else 0}"]
+    def steps(rising, falling):
+        level, points = False, ["0 0"]
         for moment in sorted(rising + falling):
             new = moment in rising
             points.append(f"{moment - 0.5e-9:.10g} {session.vdd if level else 0}")
@@ -357,99 +351,15 @@ def chain_deck(session, cycle):
             level = new
         return " ".join(points)
 
-    reference = steps([moments["ref_up"]], [moments["ref_down"]], False)
     # SWAP comes from a kit inverter, so its source is inverted
-    swap = steps([moments["swap_down"]], [moments["swap_up"]], False)
-    loads = "\n".join(
-        f"XL{ring.upper()}{tap}  osc{ring}{tap}  0  0  vdd  vdd  load{ring}{tap}  sky130_fd_sc_hd__inv_1"
-        for ring in "ab" for tap in range(3))
-    return f"""* chain : transconductance, offset, edges and noise of the signal path
-{session.includes()}
-* supplies
-VDD    vdd    0  {session.vdd}
-VDDH   vddh   0  {{vheat}}
-
-* 5 uA reference with 10 Mohm and 1 pF source impedance
-VBREF  bref   0  {session.vdd}
-IBIAS  bref   ibias  5u
-RBIAS  ibias  0  10meg
-CBIAS  ibias  0  1p
-
-* thermopile, 2 x 10 kohm at 0.3 V, EMF as VIN
-VCM    cm     0      0.3
-VIN    emf    cm     dc 0  ac 1
-RSP    emf    inp    10k
-RSN    cm     inn    10k
-
-* references and controls, SEL and REF45 held low
-VREF0  ref0s  0  pwl({reference})
-RREF0  ref0s  ref0   100
-RREF45 0      ref45  100
-RSEL   0      sel    1k
-VSWAP  swaps  0  pwl({swap})
-RSWAP  swaps  swapn  100
-XSWAP  swapn  0  0  vdd  vdd  swap  sky130_fd_sc_hd__inv_1
-
-* signal path, rings loaded by the logic's input inverters
-XBIAS  vdd 0 ibias vbp vbpc vbn vbnc rd_bias
-XGM    vdd 0 inp inn vbp vbpc vbn vbnc vctl outp outn rd_gm
-XDEMOD vdd 0 ref0 ref45 sel swap outp outn iad ibd rd_demod
-VSENSA iad    ia     0
-VSENSB ibd    ib     0
-XCCO   vdd 0 ia ib osca0 osca1 osca2 oscb0 oscb1 oscb2 rd_cco_pair
-XCMFB  vdd 0 ia ib vbp vbpc vbn vctl rd_cmfb
-{loads}
-{RING_START.format(prefix="xcco.")}
-
-* centre-current loop near its working point, and more Newton steps
-.nodeset v(xcmfb.int)=1.0 v(vctl)=0.72
-.option itl1=500 itl6=500
-
-* current into ring A less ring B, 1 V per uA
-HA     ida    0      VSENSA  1meg
-HB     idiff  ida    VSENSB  -1meg
-
-* heater switch on, with the bench heater
-VCLKH  clkh   0      {session.vdd}
-RCLKH  clkh   clk    100
-VHS    vddh   htop   0
-XRH    htop   heat   sky130_fd_pr__res_generic_po  w=2  l=41.5
-XHEAT  vddh 0 clk heat rd_heater
-
-.control
-set num_threads=1
-set wr_singlescale
-set wr_vecnames
-op
-let heater_mw = (v(htop) - v(heat)) * i(vhs) * 1e3
-echo "heater_mw = $&heater_mw"
-
-* SWAP is high and REF0 low, so OUTP feeds ring A
-ac lin 1 80k 80k
-let gm_us = mag(v(idiff))
-let gm_lag_deg = -ph(v(idiff)) * 180 / pi
-echo "gm_us = $&gm_us"
-echo "gm_lag_deg = $&gm_lag_deg"
-
-noise v(idiff) VIN lin 1 80k 80k 1
-setplot noise1
-let input_nv = inoise_spectrum * 1e9
-echo "input_nv = $&input_nv"
-
-save v(osca0) v(osca1) v(osca2) v(oscb0) v(oscb1) v(oscb2) v(xdemod.ga) v(xdemod.gb) i(vsensa) i(vsensb)
-tran 0.2n {stop:.6g} 0 2n
-let suma = v(osca0) + v(osca1) + v(osca2)
-let sumb = v(oscb0) + v(oscb1) + v(oscb2)
-let ia = i(vsensa)
-let ib = i(vsensb)
-let ga = v(xdemod.ga)
-let gb = v(xdemod.gb)
-wrdata chain.dat suma sumb ia ib ga gb
-.endc
-.end
-"""
-
-
+    reference = steps([moments["ref_up"]], [moments["ref_down"]])
+    swap = steps([moments["swap_down"]], [moments["swap_up"]])
+    (session.folder / "chain_edges.spice").write_text(
+        "* chain_edges.spice : commutation edges of the chain deck\n"
+        f"VREF0  ref0s  0  pwl({reference})\n"
+        f"VSWAP  swaps  0  pwl({swap})\n"
+        f".csparam chain_stop={times[-1]:.6g}\n")
+    return deck_text(session, CHAIN_DECK)
 
 
 def chain(session, taus, cycle):

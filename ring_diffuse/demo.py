@@ -19,7 +19,7 @@ import sys
 import time
 from pathlib import Path
 
-from ring_diffuse import blocks, estimator, etf, openloop, waveform
+from ring_diffuse import blocks, estimator, etf, waveform
 
 DECK = Path("benches/loop.sp")
 CONFIG = "benches/demo.toml"
@@ -67,7 +67,7 @@ def paused_transient(stop=STOP, pause=PAUSE):
 
 
 def loop_deck(session, phase):
-    text = openloop.transistor_deck(session, deck=DECK)
+    text = blocks.deck_text(session, DECK)
     if not PHASE_LINE.search(text):
         raise blocks.BlockError(f"{DECK} sets no etf_phase")
     if text.count(TRANSIENT) != 1:

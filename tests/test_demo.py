@@ -37,7 +37,7 @@ def test_phase_outside_the_law_is_refused(capsys):
 def test_phase_line_is_replaced(monkeypatch):
     deck = "* loop\n.param etf_phase = 40\n.control\n" + demo.TRANSIENT + "\n.endc\n.end\n"
     decks = [deck, deck.replace(".param etf_phase = 40\n", "")]
-    monkeypatch.setattr(demo.openloop, "transistor_deck", lambda session, deck=None: decks.pop(0))
+    monkeypatch.setattr(demo.blocks, "deck_text", lambda session, deck: decks.pop(0))
     text = demo.loop_deck(None, 22.5)
     assert ".param etf_phase = 22.5" in text and "etf_phase = 40" not in text
     assert "stop when time > 1e-05" in text

@@ -198,7 +198,7 @@ def test_deck_takes_cells_from_the_netlist(tmp_path):
     deck = tmp_path / "deck.sp"
     deck.write_text("* title\n.include $ROOT/cell.spice\n.include $ROOT/bench.spice\n"
                     ".model m d_cosim(simulation=\"$ROOT/lib.so\")\n.end\n")
-    lines = openloop.inline(deck, tmp_path, {"rd_gm"})
+    lines = blocks.inline(deck, tmp_path, {"rd_gm"})
     assert lines[0] == "* title"
     assert ".subckt etf_bench a b" in lines
     assert not any("rd_gm" in line for line in lines)
@@ -209,7 +209,7 @@ def test_deck_with_a_missing_include_is_refused(tmp_path):
     deck = tmp_path / "deck.sp"
     deck.write_text("* title\n.include $ROOT/none.spice\n.end\n")
     with pytest.raises(BlockError):
-        openloop.inline(deck, tmp_path, set())
+        blocks.inline(deck, tmp_path, set())
 
 
 def test_rms_of_known_errors():
