@@ -52,6 +52,15 @@ XLB0   oscb0  0  0  vdd  vdd  oscb0n  sky130_fd_sc_hd__inv_1
 XLB1   oscb1  0  0  vdd  vdd  oscb1n  sky130_fd_sc_hd__inv_1
 XLB2   oscb2  0  0  vdd  vdd  oscb2n  sky130_fd_sc_hd__inv_1
 
+* start-up path, read from a bench copy
+* The eight start-up devices can't be probed by name in an extracted
+* netlist, so a copy of them with its gate and drain held by buffers at DET
+* and INT carries the same current without loading either node.
+EDET   detc   0  xcmfb.det  0  1
+EINT   intc   0  xcmfb.int  0  1
+VREP   vdd    reps   0
+XMREP  intc   detc   reps   vdd  sky130_fd_pr__pfet_01v8  w=20  l=1  m=8  ad=5.8  as=5.8  pd=40.58  ps=40.58
+
 * loop nodes near their working point, and more Newton steps
 * VCTL follows VBN, which falls by about 0.2 V a volt of supply over the
 * corners.
@@ -67,7 +76,7 @@ XLB2   oscb2  0  0  vdd  vdd  oscb2n  sky130_fd_sc_hd__inv_1
 * printed when all eight of its tries are refused.
 .control
 set num_threads=1
-save v(xcmfb.int) i(vsensa) i(vsensb) v(vctl) @m.xcmfb.xmst0.msky130_fd_pr__pfet_01v8[id] @m.xcmfb.xmst1.msky130_fd_pr__pfet_01v8[id] @m.xcmfb.xmst2.msky130_fd_pr__pfet_01v8[id] @m.xcmfb.xmst3.msky130_fd_pr__pfet_01v8[id] @m.xcmfb.xmst4.msky130_fd_pr__pfet_01v8[id] @m.xcmfb.xmst5.msky130_fd_pr__pfet_01v8[id] @m.xcmfb.xmst6.msky130_fd_pr__pfet_01v8[id] @m.xcmfb.xmst7.msky130_fd_pr__pfet_01v8[id] @m.xcmfb.xmv0.msky130_fd_pr__nfet_01v8_lvt[id] @m.xcmfb.xmnr0.msky130_fd_pr__nfet_01v8[id]
+save v(xcmfb.int) i(vsensa) i(vsensb) v(vctl) i(vrep)
 
 * 2.5 uA taken from each output, then given to it
 set sides = ( taken given )
@@ -84,10 +93,7 @@ foreach point 1 2
         tran 2n 200n
         meas tran ia find i(vsensa) at=0
         meas tran ib find i(vsensb) at=0
-        let startup_path = @m.xcmfb.xmst0.msky130_fd_pr__pfet_01v8[id] + @m.xcmfb.xmst1.msky130_fd_pr__pfet_01v8[id] + @m.xcmfb.xmst2.msky130_fd_pr__pfet_01v8[id] + @m.xcmfb.xmst3.msky130_fd_pr__pfet_01v8[id] + @m.xcmfb.xmst4.msky130_fd_pr__pfet_01v8[id] + @m.xcmfb.xmst5.msky130_fd_pr__pfet_01v8[id] + @m.xcmfb.xmst6.msky130_fd_pr__pfet_01v8[id] + @m.xcmfb.xmst7.msky130_fd_pr__pfet_01v8[id]
-        meas tran startup find startup_path at=0
-        meas tran drive find @m.xcmfb.xmv0.msky130_fd_pr__nfet_01v8_lvt[id] at=0
-        meas tran detector find @m.xcmfb.xmnr0.msky130_fd_pr__nfet_01v8[id] at=0
+        meas tran startup find i(vrep) at=0
         meas tran vctl_v find v(vctl) at=0
         meas tran int_start find v(xcmfb.int) at=0
         meas tran int_end find v(xcmfb.int) at=200n
@@ -96,14 +102,10 @@ foreach point 1 2
           set balanced = 1
           let dev_pct = 100 * (0.5e6 * (ia + ib) - 2) / 2
           let startup_na = abs(startup) * 1e9
-          let drive_ua = drive * 1e6
-          let detector_ua = detector * 1e6
           echo "capture_{$side}_drift_mv = $&drift_mv"
           echo "capture_{$side}_dev_pct = $&dev_pct"
           echo "capture_startup_{$side}_na = $&startup_na"
           echo "capture_{$side}_vctl_v = $&vctl_v"
-          echo "capture_{$side}_drive_ua = $&drive_ua"
-          echo "capture_{$side}_detector_ua = $&detector_ua"
         else
           echo "$side: operating point refused at gmin $conductance and reltol $tolerance, INT drifts $&drift_mv mV"
         end

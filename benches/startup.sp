@@ -45,15 +45,23 @@ XLB0   oscb0  0  0  vddc  vddc  oscb0n  sky130_fd_sc_hd__inv_1
 XLB1   oscb1  0  0  vddc  vddc  oscb1n  sky130_fd_sc_hd__inv_1
 XLB2   oscb2  0  0  vddc  vddc  oscb2n  sky130_fd_sc_hd__inv_1
 
+* start-up device, read from a bench copy
+* XMS can't be probed by name in an extracted netlist, so a copy with its
+* gate and source held by buffers at IBIAS and VBNC carries its current.
+EIBIAS ibiasc 0  ibias  0  1
+EVBNC  vbncc  0  vbnc   0  1
+VREP   vdd    repd   0
+XMREP  repd   ibiasc  vbncc  0  sky130_fd_pr__nfet_01v8  w=0.42  l=1  ad=0.122  as=0.122  pd=1.42  ps=1.42
+
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save i(vsg) i(vsensa) i(vsensb) v(vctl) v(osca0) v(oscb0) v(vdd) @m.xbias.xms.msky130_fd_pr__nfet_01v8[id]
+save i(vsg) i(vsensa) i(vsensb) v(vctl) v(osca0) v(oscb0) v(vdd) i(vrep)
 tran 10n 40u 0 1n
 
 * start-up device after start
-let istart = @m.xbias.xms.msky130_fd_pr__nfet_01v8[id]
+let istart = i(vrep)
 meas tran startup_peak max istart
 meas tran startup_leak avg istart from=30u to=40u
 let startup_leak_na = startup_leak * 1e9
