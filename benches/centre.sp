@@ -64,8 +64,14 @@ XLB2   oscb2  0  0  vdd  vdd  oscb2n  sky130_fd_sc_hd__inv_1
 * balanced INT moves by under 0.01 mV. A refused operating point is tried
 * again with another gmin and reltol, which change Newton's path and not the
 * answer, and no figure is printed when all eight are refused.
+*
+* The pseudo-transient runs 100 us in place of ngspice's 10 us, because the
+* centre loop needs tens of microseconds to settle from where Newton left it.
+* With 10 us, one mismatch sample of the extracted chain at the slow corner
+* was refused eight times.
 .control
 set num_threads=1
+optran 1 1 1 100n 100u 0
 save v(xcmfb.int) i(vsensa) i(vsensb) i(vsc) v(vctl) v(xcmfb.sns)
 set balanced = 0
 foreach tolerance 1e-3 1e-4
