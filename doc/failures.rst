@@ -342,6 +342,32 @@ figure names the run that gave it.
    so a redrawn cell is judged on a new set of samples. The wiring itself
    moved no sample by more than 0.42 %.
 
+6.6 Start-up detector beside the integrator
+   The first drawing of rd_cmfb contacted the drains of the eight start-up
+   PMOS (XMST0-7) on INT along their whole 20 um width, next to their DET
+   gates, and the extraction gave 10.0 fF from DET to INT. DET rises to
+   VDD as the start-up path turns off, and INT integrates only 0.125 uA on
+   3.2 pF. The drains are now contacted over the middle 2 um of each
+   device, which leaves 1.71 fF, most of it the devices' own gate-to-drain
+   overlap. The shared drains then hold 3.6 um2 each against the 5.8 um2
+   of the schematic, and at the fast corner (125 C), where junction
+   leakage into INT counts, the centre current read -0.52 % on the drawn
+   cell against -1.40 % on the schematic. The schematic with 3.6 um2 on
+   those drains read -0.22 % (signoff sim centre at fast), so the
+   difference is the drain area and not the wiring.
+
+6.7 Ring inputs crossing in the sense array
+   IA and IB cross once between the two rows of rd_cmfb's sense array, and
+   the first drawing coupled them by 0.95 fF. Wider spacing of the
+   parallel runs and grounded met3 walls between the facing risers brought
+   it to 0.46 fF, with 8.89 fF on IA and 8.84 fF on IB in the cell. Both
+   nets are quiet, but 0.46 fF joins the two rings' inputs, where rd_cco_pair
+   leaves 0.0067 fF. Each ring edge kicks its own input, so the dead-zone
+   row is the one that would show a pull through it. It read 1.45 % at
+   typical with every block but rd_heater extracted (signoff sim deadzone,
+   clean clone of commit 247c028), against 3.06 % on the schematic
+   rd_cmfb.
+
 7. Benches
 ----------
 
@@ -421,6 +447,50 @@ figure names the run that gave it.
    1.292 and 2.607 at 0.112 to 0.919 % of I0; signoff sim deadzone at
    typical, reltol=1e-5), and 2.974 % with the deck's present Newton
    tolerance and KLU (3.5), so the row is met and has left signoff/pending.
+
+7.4 Device probes in an extracted netlist
+   The capture bench read the current of rd_cmfb's start-up path, and the
+   startup bench that of rd_bias's start-up device, from the devices by
+   instance name (@m.xcmfb.xmst0...). Magic names extracted devices by
+   their place in the drawing (X0, X1 and so on), so with both cells
+   extracted those probes would void the runs. Each bench now holds a
+   copy of the devices whose gate and drain (or source) follow the
+   circuit's nodes through unity-gain buffers, and reads its current. On
+   the schematic chain at typical (signoff sim capture and startup) the
+   capture bench read the same figures as before (0 and 2.2e-7 nA, centre
+   +2.34 and +2.51 %), and the startup bench read 1.8 pA through the
+   start-up device after start. The drive and detector currents that the
+   capture bench printed for diagnosis are no longer printed.
+
+7.5 Centre bench refused a mismatch sample
+   With the chain extracted, sample 27 of centre_current_mismatch at the
+   slow corner was refused eight times. Newton failed, and ngspice's
+   pseudo-transient, 10 us by default, left INT drifting by 0.035 to
+   6.6 mV in 200 ns. Other nodesets of INT (0.8 to 1.2 V) changed nothing.
+   With the pseudo-transient run for 100 us the sample balanced (0.0001 mV)
+   and read -0.63 %, so the centre bench now sets that time. A sample that
+   needs the pseudo-transient now takes about six CPU minutes (samples 23
+   and 27 at slow). The capture and cmfb benches keep ngspice's default,
+   since their operating points at all three corners were accepted.
+
+7.6 Planted small capacitor refused at the slow corner
+   The planted fault cmfb_small_capacitor draws and enters rd_cmfb's
+   integrating capacitor at a tenth of its size. In the whole .ci/run of
+   commit e53f414 the row cmfb_unity_gain failed with it at typical
+   (408.2 kHz, 37.3 deg of phase margin) and fast (384.0 kHz), but at slow
+   the cmfb bench refused all eight operating points and the run ended in
+   an ngspice error, so the fault check found no row that went from pass to
+   fail. The bench's balance check allows INT to move 0.02 mV in 200 ns,
+   which is 0.3 nA on the 3.2 pF that it was set for. On 0.32 pF the
+   operating points that Newton found moved INT by 0.020 to 0.030 mV, a
+   residual of 30 to 50 pA, and the pseudo-transients of the other four
+   tries ended 0.12 to 1 mV away. A pseudo-transient of 100 us, as the
+   centre bench now runs (7.5), ran over 8 CPU minutes on its first try at
+   slow and was stopped. On the schematic rd_cmfb the same fault had been
+   caught at every corner. The check would need the integrator's own
+   capacitance to judge balance as a current, which the bench does not
+   measure. The fault stays planted and is listed in signoff/pending as a
+   miss, and its refused runs cost 13.6 CPU minutes in the whole run.
 
 8. Model
 --------
@@ -659,3 +729,16 @@ figure names the run that gave it.
    heater power and open-loop gain at each temperature, the -40 C deck
    with the ETF amplitude of 27 C, and a longer record at -40 C to tell a
    drift of the lag from a pattern of the noiseless loop.
+
+10.4 Temperature rows on the extracted chain
+   With every block but rd_heater extracted, the temperature command read
+   an error after trim of -1.08, +0.43 and +0.73 K and a resolution of
+   1.63, 0.93 and 0.79 K rms at slow, typical and fast (signoff sim
+   temperature on a clean clone of commit 247c028). On the schematic chain
+   it had read -0.66, +0.78 and -0.57 K and 2.09, 1.38 and 0.71 K rms. The
+   error row now misses at slow (at 0 C) and the resolution row is met at
+   typical. The extracted cells give the model new block parameters, and
+   the mismatch draws of a redrawn cell differ too (6.5), so seed 1 falls
+   on another noise draw. As 10.2 found with 16 seeds, the error row at
+   slow is met or missed by the draw, so both rows are listed in
+   signoff/pending with these figures. No fix was tried.

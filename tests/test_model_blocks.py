@@ -212,6 +212,57 @@ def test_deck_with_a_missing_include_is_refused(tmp_path):
         blocks.inline(deck, tmp_path, set())
 
 
+def test_run_folder_include_is_left_in_place(tmp_path):
+    deck = tmp_path / "deck.sp"
+    deck.write_text("* title\n.include ring_levels.spice\n.end\n")
+    assert ".include ring_levels.spice" in blocks.inline(deck, tmp_path, set())
+
+
+def block_session(folder):
+    (folder / "header.spice").write_text(".param vdd=1.8\n")
+    (folder / "cells.spice").write_text(".subckt rd_cco_pair a\n.ends\n")
+    return blocks.Session({"SIGNOFF_DIR": str(folder / "run"), "SIGNOFF_HEADER": str(folder / "header.spice"),
+                           "SIGNOFF_NETLIST": str(folder / "cells.spice"), "SIGNOFF_CORNER": "typical",
+                           "SIGNOFF_VDD": "1.8", "SIGNOFF_TEMP": "27"})
+
+
+def pwl_points(line):
+    values = [float(value) for value in line[line.index("pwl(") + 4:line.index(")")].split()]
+    return list(zip(values[0::2], values[1::2]))
+
+
+def test_chain_edges_follow_the_commutation_order(tmp_path):
+    session = block_session(tmp_path)
+    text = blocks.chain_deck(session, 1 / 3.8e6)
+    lines = text.splitlines()
+    assert lines[0].startswith("* model_chain.sp")
+    assert lines[1] == f".include {session.header}"
+    assert ".include chain_edges.spice" in lines
+    moments = dict(zip(blocks.EDGES, blocks.edge_times(1 / 3.8e6)))
+    sources = {line.split()[0]: pwl_points(line)
+               for line in (session.folder / "chain_edges.spice").read_text().splitlines()
+               if line.startswith("V")}
+
+    # REF0 rises at ref_up and falls at ref_down, the SWAP source the other way
+    reference = sources["VREF0"]
+    assert reference[2] == pytest.approx((moments["ref_up"] + 0.5e-9, VDD))
+    assert reference[4] == pytest.approx((moments["ref_down"] + 0.5e-9, 0.0))
+    swap = sources["VSWAP"]
+    assert swap[2] == pytest.approx((moments["swap_down"] + 0.5e-9, VDD))
+    assert swap[4] == pytest.approx((moments["swap_up"] + 0.5e-9, 0.0))
+
+
+def test_ring_levels_step_in_order(tmp_path):
+    session = block_session(tmp_path)
+    blocks.ring_deck(session, (1.2e-6, 2.8e-6))
+    lines = (session.folder / "ring_levels.spice").read_text().splitlines()
+    points = pwl_points(next(line for line in lines if line.startswith("IINA")))
+    bounds = blocks.level_schedule((1.2e-6, 2.8e-6))
+    assert points[0] == (0.0, 1.2e-6)
+    assert points[2] == pytest.approx((bounds[1][0] + 1e-9, 2.8e-6))
+    assert f".csparam ring_stop={bounds[-1][1]:.6g}" in lines
+
+
 def test_rms_of_known_errors():
     assert resolution.rms([0.3, -0.4]) == pytest.approx(math.sqrt(0.125))
     with pytest.raises(ValueError):
