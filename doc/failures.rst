@@ -483,8 +483,8 @@ figure names the run that gave it.
    fail. The bench's balance check allows INT to move 0.02 mV in 200 ns,
    which is 0.3 nA on the 3.2 pF that it was set for. On 0.32 pF the
    operating points that Newton found moved INT by 0.020 to 0.030 mV, a
-   residual of 30 to 50 pA, and the pseudo-transients of the other four
-   tries ended 0.12 to 1 mV away. A pseudo-transient of 100 us, as the
+   residual of 30 to 50 pA, and the four tries at reltol=1e-4 fell back to
+   pseudo-transients that left INT drifting by 0.12 to 1 mV in 200 ns. A pseudo-transient of 100 us, as the
    centre bench now runs (7.5), ran over 8 CPU minutes on its first try at
    slow and was stopped. On the schematic rd_cmfb the same fault had been
    caught at every corner. The check would need the integrator's own
