@@ -193,15 +193,17 @@ fast       ff       1.98     125       low                 1.98
 
 The table below holds every row of the specification with its limit, the
 two locked stability rows of the centre-current loop among them. Every
-figure comes from the .ci/run of commit e46925c in a clean clone, which ran
-``signoff run`` on the three configurations. Min and Max are the least and
+figure comes from the .ci/run of commit e53f414 in a clean clone, which ran
+``signoff run`` on the six configurations. Min and Max are the least and
 greatest figure over the corners and ETF phases that a row judges, and Typ
 is the typical corner's, the greater where two phases are judged. In the
 Source column, "core" means the blocks that the bench holds, on
-transistors, with rd_gm and rd_cco_pair simulated from their extracted
-layouts and every other block (rd_cmfb among them) and kit cell from its
-schematic. "extracted" means rd_cco_pair alone from its extracted layout,
-loaded by kit inverters. "model" means the numpy model with parameters from
+transistors, with rd_bias, rd_gm, rd_cmfb, rd_demod and rd_cco_pair
+simulated from their extracted layouts and rd_heater and the kit cells from
+their schematics. "extracted" means rd_cco_pair alone from its extracted
+layout, loaded by kit inverters, and "extracted cell" a drawn cell's own
+row, on that cell's extracted layout with the blocks around it from their
+schematics. "model" means the numpy model with parameters from
 the block runs that its command makes at that corner, on the same netlists
 as "core", and "RTL" and "routed logic" mean rd_control in its logic bench
 and reset test and after the OpenROAD flow.
@@ -209,19 +211,19 @@ and reset test and after the OpenROAD flow.
 =============================  ==============  ========  ========  ========  =================  ======
 Row                            Limit           Min       Typ       Max       Source             Met
 =============================  ==============  ========  ========  ========  =================  ======
-phase_error_typical (typical)  +-2.0 deg       +0.71     +0.98     +0.98     core               yes
-phase_error                    +-4.0 deg       +0.49     +0.98     +1.15     core               yes
+phase_error_typical (typical)  +-2.0 deg       +0.71     +0.91     +0.91     core               yes
+phase_error                    +-4.0 deg       +0.67     +0.91     +1.22     core               yes
 supply_current (typical)       120 uA max      59.0      59.0      59.0      core               yes
-open_loop_counts               16 counts min   21.51     34.62     39.09     core               yes
-model_agreement                +-5 %           -2.60     -2.14     -2.14     model and core     yes
+open_loop_counts               16 counts min   21.55     34.71     39.16     core               yes
+model_agreement                +-5 %           -3.04     -2.41     -2.41     model and core     yes
 oscillator_linearity_a         2 % max         0.11      0.25      0.39      extracted          yes
 oscillator_linearity_b         2 % max         0.13      0.24      0.40      extracted          yes
 input_noise (slow, 125 C)      30 nV/rtHz max  18.47               18.47     core               yes
-startup                        20 us max       14.27     15.96     15.96     core               yes
-cmfb_phase_margin              60 deg min      81.7      82.2      82.6      core               yes
-cmfb_gain_margin               10 dB min       23.3      23.8      24.3      core               yes
-phase_offset (3 sigma)         1.5 deg max               0.609               model              yes
-resolution                     0.4 deg max     0.108     0.128     0.183     model              yes
+startup                        20 us max       12.80     17.48     17.48     core               yes
+cmfb_phase_margin              60 deg min      81.9      82.4      82.8      core               yes
+cmfb_gain_margin               10 dB min       23.5      24.0      24.4      core               yes
+phase_offset (3 sigma)         1.5 deg max               0.556               model              yes
+resolution                     0.4 deg max     0.104     0.125     0.214     model              yes
 density_monotonic              1 min           1         1         1         model              yes
 logic_bench (typical)          0 failures max            0                   RTL                yes
 logic_reset (typical)          0 outputs max             0                   RTL, Icarus        yes
@@ -234,13 +236,14 @@ route_violations               0 max                     0                   rou
 
 The phase error is read by the estimator from a 16-period record after four
 HOLD periods, at ETF phases of 5 and 40 deg. At the typical corner it is
-+0.98 deg at 5 deg and +0.71 deg at 40 deg, at slow +0.67 and +1.15 deg,
-and at fast +0.88 and +0.49 deg. They move by some tenths of a degree with
-the centre loop: at typical and 5 deg the same deck read +0.592 deg on the
-rd_cmfb before the capture-range redesign (commit a187565, signoff sim loop
-beside commit 74fd418 on one machine). The supply current is the mean VDD current over the settled
-conversion without the heater and the 5 uA reference, with the 4.05 uA of
-rd_cmfb, and the loop runs read 55.9 uA at slow and 69.1 uA at fast, where
++0.91 deg at 5 deg and +0.71 deg at 40 deg, at slow +1.22 and +1.12 deg,
+and at fast +0.81 and +0.67 deg. They move by some tenths of a degree with
+each change of the chain: with rd_bias, rd_cmfb and rd_demod from their
+schematics the whole run of commit e46925c read +0.98 and +0.71 deg at
+typical, +0.67 and +1.15 at slow and +0.88 and +0.49 at fast. The supply
+current is the mean VDD current over the settled conversion without the
+heater and the 5 uA reference, with the 4.05 uA of rd_cmfb, and the loop
+runs read 56.0 uA at slow and 69.1 uA at fast, where
 no row judges it. The start-up time runs from the start of the 10 us
 supply ramp until the bias, the rings' centre current and both rings'
 frequencies are within 1 % of their final values. The open-loop gain is the
@@ -252,19 +255,19 @@ cmfb bench, with the chain at its working point.
 
 The model agreement row compares the model's open-loop gain over the same
 16 HOLD periods with the transistors' in the same command run. The model
-reads 21.01, 33.88 and 38.08 counts against 21.51, 34.62 and 39.09 at slow,
+reads 20.99, 33.87 and 37.97 counts against 21.55, 34.71 and 39.16 at slow,
 typical and fast. The phase offset is the model's mean error at 20 deg over
 eight conversions of 80 periods for each of 30 fixed mismatch samples at
 the typical corner, with the sample's pair and sink offset, injected
 charges, switch delays and ring curves from its own block runs, and the row
-holds the mean plus three sigma (mean 0.444 deg, sigma 0.055 deg). The
+holds the mean plus three sigma (mean 0.427 deg, sigma 0.043 deg). The
 resolution is the spread of the model's error about its mean over 5 to
 40 deg in 2.5 deg steps, each phase with eight ring-frequency shifts of
 1/16 count a window so that the coherent capture quantisation is inside the
 sweep, with noise and ring jitter as seeded sequences sized from .noise.
-The mean error is 0.45 deg at typical, 0.57 at slow and 0.49 at fast,
+The mean error is 0.44 deg at typical, 0.56 at slow and 0.47 at fast,
 mostly the transconductor's lag at 80 kHz, which a one-point trim removes
-(section 7), and the plain rms of the error is 0.47, 0.60 and 0.51 deg.
+(section 7), and the plain rms of the error is 0.46, 0.60 and 0.48 deg.
 
 The stretch rows below gate nothing and are printed for information.
 
@@ -273,16 +276,16 @@ Row                            Limit           Min       Typ       Max       Sou
 =============================  ==============  ========  ========  ========  =================  ======
 oscillator_linearity_fast_a    1 % max (fast)  0.11                0.11      extracted          yes
 oscillator_linearity_fast_b    1 % max (fast)  0.13                0.13      extracted          yes
-resolution_2k                  0.4 deg max     0.141     0.141     0.234     model              yes
+resolution_2k                  0.4 deg max     0.134     0.158     0.243     model              yes
 =============================  ==============  ========  ========  ========  =================  ======
 
 4.2 Project rows
 ~~~~~~~~~~~~~~~~
 
-The project adds the rows below, from the same run. All but the last two
-are rows of signoff/ring_diffuse.toml, and the last two are the rows of the
-drawn cells' own configurations, which also end with zero DRC errors and an
-LVS match. The transconductance row simulates rd_gm from its extracted
+The project adds the rows below, from the same run. All but the last five
+are rows of signoff/ring_diffuse.toml, and the last five are the rows of
+the drawn cells' own configurations, which also end with zero DRC errors
+and an LVS match. Each of those simulates its own cell from its extracted
 layout and the blocks around it from their schematics. Rows marked 3s hold
 the mean plus and minus three sigma of 30 fixed mismatch seeds, at typical
 for the rings and at every corner for the centre current. The capture and
@@ -301,27 +304,30 @@ oscillator_range_high_b        2 % max         0.47      0.91      1.27      ext
 oscillator_input_tau_a         10 ns max       3.72      3.72      5.34      extracted          yes
 oscillator_input_tau_b         10 ns max       3.72      3.72      5.41      extracted          yes
 oscillator_mismatch (3s)       40 % max        -32.7               24.8      extracted          yes
-demod_overlap                  0.2 ns min      0.55      0.68      0.97      core               yes
-oscillator_deadzone (typical)  20 % max                  3.06                core               yes
-centre_current                 +-15 %          -1.40     +2.43     +3.88     core               yes
-centre_current_mismatch (3s)   +-15 %          -8.2      -5.9,     +12.4     core               yes
-                                                         +9.8
-capture_taken                  +-15 %          -1.49     +2.34     +3.78     core               yes
-capture_given                  +-15 %          -1.32     +2.51     +3.97     core               yes
+demod_overlap                  0.2 ns min      0.90      1.03      1.45      core               yes
+oscillator_deadzone (typical)  20 % max                  1.45                core               yes
+centre_current                 +-15 %          -0.52     +2.43     +3.88     core               yes
+centre_current_mismatch (3s)   +-15 %          -7.1      -5.6,     +14.5     core               yes
+                                                         +11.6
+capture_taken                  +-15 %          -0.60     +2.34     +3.78     core               yes
+capture_given                  +-15 %          -0.44     +2.51     +3.97     core               yes
 capture_startup_taken          1 nA max        0.0000    0.0000    0.0013    core               yes
 capture_startup_given          1 nA max        0.0000    0.0000    0.0009    core               yes
-centre_current_spread_running  5 % max sigma             2.84                model's chain      yes
-cmfb_unity_gain                100 kHz max     57.8      60.6      62.3      core               yes
-cmfb_taken_unity_gain          100 kHz max     37.1      40.3      42.5      core               yes
-cmfb_given_unity_gain          100 kHz max     49.2      56.3      60.3      core               yes
-cmfb_taken_phase_margin        60 deg min      82.7      83.6      84.0      core               yes
-cmfb_given_phase_margin        60 deg min      83.3      83.3      83.5      core               yes
-cmfb_taken_gain_margin         10 dB min       24.8      26.0      26.4      core               yes
-cmfb_given_gain_margin         10 dB min       25.0      25.0      25.1      core               yes
-temperature_error              +-1.0 K         -0.66     +0.78     +0.78     model              yes
-temperature_resolution         1.2 K max rms   0.71      1.38      2.09      model              no
-transconductance (rd_gm)       240 uS min      254.6     316.4     333.7     extracted rd_gm    yes
-linearity_a (rd_cco_pair)      2 % max         0.12      0.26      0.39      extracted          yes
+centre_current_spread_running  5 % max sigma             3.17                model's chain      yes
+cmfb_unity_gain                100 kHz max     55.1      58.1      60.1      core               yes
+cmfb_taken_unity_gain          100 kHz max     35.7      38.7      40.3      core               yes
+cmfb_given_unity_gain          100 kHz max     47.1      54.0      58.2      core               yes
+cmfb_taken_phase_margin        60 deg min      82.9      83.8      84.1      core               yes
+cmfb_given_phase_margin        60 deg min      83.4      83.4      83.6      core               yes
+cmfb_taken_gain_margin         10 dB min       25.0      26.1      26.5      core               yes
+cmfb_given_gain_margin         10 dB min       25.1      25.1      25.3      core               yes
+temperature_error              +-1.0 K         -1.08     +0.43     +0.73     model              no
+temperature_resolution         1.2 K max rms   0.79      0.93      1.63      model              no
+sink_unit_current (rd_bias)    1.90-2.14 uA    1.951     2.018     2.085     extracted cell     yes
+transconductance (rd_gm)       240 uS min      254.6     316.4     332.8     extracted cell     yes
+centre_current (rd_cmfb)       +-15 %          -0.52     +2.43     +3.88     extracted cell     yes
+demod_overlap (rd_demod)       0.2 ns min      0.88      1.03      1.45      extracted cell     yes
+linearity_a (rd_cco_pair)      2 % max         0.12      0.26      0.39      extracted cell     yes
 =============================  ==============  ========  ========  ========  =================  ======
 
 The range rows hold each ring's linearity over 55 to 145 % of its centre
@@ -333,9 +339,9 @@ shortest make-before-break overlap of the switch gates at 0.75 VDD, with
 rd_gm feeding and rd_cco_pair loading rd_demod.
 
 The dead-zone row holds the swap-corrected count difference of the rings
-against a small differential input at 0.1 to 0.9 % of I0. It read 0.31,
-0.65, 1.29 and 2.59 counts at 0.11 to 0.92 % of I0 on the drawn core with
-rd_cmfb in the chain. The rings are drawn in two halves, each with its own
+against a small differential input at 0.1 to 0.9 % of I0. It read 0.32,
+0.65, 1.29 and 2.58 counts at 0.11 to 0.91 % of I0 with every block but
+rd_heater extracted, 1.45 % off a line through zero. The rings are drawn in two halves, each with its own
 tracks between grounded shields, and no coupling from one ring's
 full-swing nets into the other ring's IA, IB, PBA or PBB is left in the
 extracted netlist, where 0.2 fF into each had pulled the rings by about
@@ -343,12 +349,13 @@ extracted netlist, where 0.2 fF into each had pulled the rings by about
 
 The centre-current rows judge rd_cmfb. The centre bench reads the rings'
 centre current at the operating point of the chain of rd_bias, rd_gm,
-rd_cmfb, rd_demod and rd_cco_pair, and its 30 seeds gave a mean of +3.38,
-+1.98 and -1.78 % and a sigma of 3.00, 2.62 and 2.15 % at slow, typical and
-fast (1.853 to 2.216 uA over all 90). The offset command's chain deck reads
-it with the rings running and the switches commutating, and over its 30
-samples at typical gave 1.990 uA mean with a sigma of 0.057 uA (1.865 to
-2.097 uA), against a sigma of 0.56 uA before rd_cmfb. The capture bench
+rd_cmfb, rd_demod and rd_cco_pair, and its 30 seeds gave a mean of +4.54,
++2.98 and -0.08 % and a sigma of 3.31, 2.87 and 2.35 % at slow, typical and
+fast (1.904 to 2.203 uA over all 90). The upper bound at slow, +14.5 %, is
+close to the row's 15 %. The offset command's chain deck reads it with the
+rings running and the switches commutating, and over its 30 samples at
+typical gave 1.973 uA mean with a sigma of 0.063 uA (1.884 to 2.127 uA),
+against a sigma of 0.56 uA before rd_cmfb. The capture bench
 holds the same chain at its operating point with a DC current of 2.5 uA
 taken from or given to each demodulator output, about 4.5 times the open
 loop's sigma of 0.56 uA, and prints the centre current and the current of
@@ -358,9 +365,8 @@ working point and at both ends of the capture range. The unity gain is
 highest near the working point, where the drive pair is balanced, and
 falls towards both ends (doc/failures.rst, 9.5).
 
-The temperature rows are the model's, from section 7.3. The resolution row
-misses at slow and typical and is listed in signoff/pending with its
-figures.
+The temperature rows are the model's, from section 7.3. Both miss at slow
+and are listed in signoff/pending with their figures.
 
 4.3 Characteristics
 ~~~~~~~~~~~~~~~~~~~
@@ -377,12 +383,11 @@ Centre frequency at I0 = 2 uA      3.19      3.85      4.17      MHz
 Gain over 70 to 130 % of I0        1.51      1.88      2.09      MHz/uA
 Frequency at 145 % of I0           4.51      5.52      6.03      MHz
 Ring pair supply current at I0     4.9       6.4       13.1      uA
-rd_cmfb supply current             3.90      4.05      4.20      uA
+rd_cmfb supply current             3.90      4.05      4.21      uA
 =================================  ========  ========  ========  ========
 
-The rd_cmfb supply current comes from the centre bench run alone on the
-capture-range design of doc/failures.rst, 9.5 (signoff sim centre at each
-corner, rd_cmfb of commit 74fd418), not from the whole run.
+The rd_cmfb supply current comes from the centre bench on the extracted
+rd_cmfb in the same run.
 
 At 145 % of a centre current 15 % high the rings reach 5.13, 6.31 and
 6.93 MHz at slow, typical and fast, and 7.93 MHz at ff, 1.62 V and 125 C
@@ -400,20 +405,20 @@ corner that the run holds is drawn. The temperature plot is in section
 The frequency of both rings against their input current is shown below, as
 the cco bench measures it on the extracted rd_cco_pair. The shaded range is
 the one that the linearity rows fit. Run: the whole .ci/run of commit
-e46925c, cco bench at each corner.
+e53f414, cco bench at each corner.
 
 .. image:: cco_frequency.png
 
 The input-referred noise density of rd_gm and rd_bias is shown below, from
 the noise bench at the slow corner and 125 C. It is a .noise estimate with
 the switches held, and the row reads it at 80 kHz. Run: the whole .ci/run
-of commit e46925c, noise bench at the slow corner and 125 C.
+of commit e53f414, noise bench at the slow corner and 125 C.
 
 .. image:: input_noise.png
 
 The density of ones of the model over the 5 to 40 deg sweep of the
 resolution command at 1 kS/s is shown below, with the density that the ETF
-gains D0 and D45 predict. Run: the whole .ci/run of commit e46925c,
+gains D0 and D45 predict. Run: the whole .ci/run of commit e53f414,
 resolution command at each corner.
 
 .. image:: resolution_density.png
@@ -597,39 +602,41 @@ eight at 27 C is the trim. Each error after trim is turned into kelvin with
 the law's slope at its own temperature. The error row holds the worst mean
 of eight over the five temperatures, and the resolution row the worst
 spread of the eight about their mean. The table below gives the figures of
-the whole .ci/run of commit e46925c, temperature command at each corner.
+the whole .ci/run of commit e53f414, temperature command at each corner.
 
 ===========  ==============================  ==============================  ==============================
 Temperature  slow                            typical                         fast
              error, after trim, spread       error, after trim, spread       error, after trim, spread
 ===========  ==============================  ==============================  ==============================
--40 C        +0.564 deg, +0.16 K, 0.93 K     +0.461 deg, -0.26 K, 0.73 K     +0.366 deg, -0.57 K, 0.66 K
-0 C          +0.618 deg, +0.54 K, 1.28 K     +0.399 deg, -0.70 K, 0.73 K     +0.379 deg, -0.45 K, 0.32 K
-27 C         +0.544 deg, trim, 1.44 K        +0.494 deg, trim, 0.77 K        +0.440 deg, trim, 0.49 K
-85 C         +0.597 deg, +0.39 K, 1.60 K     +0.472 deg, -0.17 K, 0.73 K     +0.495 deg, +0.41 K, 0.71 K
-125 C        +0.460 deg, -0.66 K, 2.09 K     +0.594 deg, +0.78 K, 1.38 K     +0.488 deg, +0.37 K, 0.52 K
+-40 C        +0.613 deg, +0.15 K, 0.49 K     +0.417 deg, +0.20 K, 0.67 K     +0.357 deg, -0.00 K, 0.30 K
+0 C          +0.447 deg, -1.08 K, 1.33 K     +0.395 deg, +0.03 K, 0.52 K     +0.420 deg, +0.46 K, 0.52 K
+27 C         +0.594 deg, trim, 1.51 K        +0.391 deg, trim, 0.93 K        +0.358 deg, trim, 0.36 K
+85 C         +0.473 deg, -0.90 K, 1.52 K     +0.449 deg, +0.43 K, 0.84 K     +0.423 deg, +0.49 K, 0.75 K
+125 C        +0.521 deg, -0.58 K, 1.63 K     +0.446 deg, +0.43 K, 0.33 K     +0.451 deg, +0.73 K, 0.79 K
 ===========  ==============================  ==============================  ==============================
 
 "Error" is the mean phase error of the eight conversions before trim,
 "after trim" their mean error in kelvin after the 27 C trim has been
 subtracted, and "spread" their rms about that mean in kelvin. The trims are
-0.544, 0.494 and 0.440 deg at slow, typical and fast. The error after trim
-stays within 0.78 K at every corner and temperature, so the
-temperature_error row is met. The spread is largest at 125 C, where the
-transconductance has fallen from 292, 308 and 313 uS at 27 C to 245, 251
-and 247 uS and the input noise has risen from 24 to 28 nV/rtHz, so the
-loop's gain is lowest and its noise highest. The resolution row reads 2.09,
-1.38 and 0.71 K there and misses its 1.2 K at slow and typical; it stays in
-signoff/pending with those figures (doc/failures.rst, 10.2). At 0.128 deg a
-kelvin, 1.2 K asks for 0.153 deg rms at 40 deg, while the resolution row's
-0.4 deg rms over the whole sweep is met with 0.183 deg at slow. Each
-figure is one draw of the model's noise with seed 1. Rerun with seeds 1 to
-16 on the same block parameters, the model keeps the mean error after trim
-within 0.85 K at every temperature and corner, but one mean of eight
-conversions moves by 0.6 to 0.7 K from seed to seed at slow, and the worst
-error after trim exceeds 1 K in 10 of 16 draws at slow, 2 at typical and
-1 at fast (doc/failures.rst, 10.2). The error row is therefore met on this
-draw without margin at slow.
+0.594, 0.391 and 0.358 deg at slow, typical and fast. The error after trim
+stays within 0.73 K at typical and fast, and reaches -1.08 K at slow and
+0 C, so the temperature_error row misses at slow. The spread at slow is
+1.3 to 1.6 K from 0 to 125 C, and the resolution row reads 1.63, 0.93 and
+0.79 K, so it misses its 1.2 K at slow. Both rows stay in signoff/pending
+with these figures (doc/failures.rst, 10.2 and 10.4). From 27 to 125 C the
+transconductance falls from 292, 308 and 313 uS to 245, 251 and 247 uS and
+the input noise rises from 24 to 28 nV/rtHz, so the loop's gain is lowest
+and its noise highest at the hot end. At 0.128 deg a kelvin, 1.2 K asks for
+0.153 deg rms at 40 deg, while the resolution row's 0.4 deg rms over the
+whole sweep is met with 0.214 deg at slow. Each figure is one draw of the
+model's noise with seed 1. On the schematic chain of commit e46925c the
+same command read -0.66, +0.78 and -0.57 K and 2.09, 1.38 and 0.71 K rms,
+and rerun with seeds 1 to 16 on those block parameters the model kept the
+mean error after trim within 0.85 K at every temperature and corner, while
+one mean of eight conversions moved by 0.6 to 0.7 K from seed to seed at
+slow and the worst error after trim exceeded 1 K in 10 of 16 draws at
+slow, 2 at typical and 1 at fast (doc/failures.rst, 10.2). The error row
+is met or missed at slow by the draw.
 
 .. image:: temperature_error.png
 
@@ -676,3 +683,91 @@ The three decks ran at once on one thread each and took 38.5, 39.2 and
 wall time and 112.9 CPU minutes on this eight-core machine, with make demo
 beside it for its first 15 minutes and two loop decks for 15 minutes
 after that.
+
+8. Layout
+---------
+
+8.1 Drawn cells
+~~~~~~~~~~~~~~~
+
+Every block but rd_heater is drawn by a klayout.db script in layout/ and
+passes DRC and LVS in its own analog configuration, and every chain deck
+simulates the five from their extracted netlists (capacitance only). Each
+cell is extracted alone and the wiring between the cells is not drawn, so
+no coupling between two cells is extracted. The table below gives each
+cell's bounding-box area and the wiring capacitance that extraction adds,
+as signoff reports them (whole .ci/run of commit e53f414).
+
+============  ===========  ===========  =========================================
+Cell          Area (um2)   Wiring (fF)  Row of its own configuration
+============  ===========  ===========  =========================================
+rd_bias       2280.3       94.6         sink_unit_current, 1.90 to 2.14 uA
+rd_gm         5621.9       833.0        transconductance, 240 uS min
+rd_cmfb       8709.6       516.3        centre_current, +-15 %
+rd_demod      1351.9       81.7         demod_overlap, 0.2 ns min
+rd_cco_pair   1138.9       129.5        linearity_a, 2 % max
+============  ===========  ===========  =========================================
+
+rd_cmfb is the largest cell, because its 3.2 pF integrating capacitor alone
+takes 40 x 40 um and its sixteen reference units are 9 um long each.
+
+8.2 Coupling into the rings' inputs
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The switch gates of rd_demod swing rail to rail at every commutation, and
+each edge couples charge into IA and IB. The table below gives every
+capacitance in the extracted rd_demod between a logic or gate net and the
+switch terminals, read from the C lines of the netlist that
+``signoff run signoff/rd_demod.toml`` writes (whole .ci/run of commit
+e53f414). No other logic net (GAX, GAD, GBX, GBD, Q, QN, REFS, X1 to X3,
+R0N, R45N, SELN), no control input and not VDD has a C line to IA, IB,
+OUTP or OUTN.
+
+=======  ==========  ==========  ==========  ==========
+Net      IA (fF)     IB (fF)     OUTP (fF)   OUTN (fF)
+=======  ==========  ==========  ==========  ==========
+GA       0.0077      0.0077      0.0074      0.0077
+GB       0.0053      0.0053      0.0160      0.0149
+=======  ==========  ==========  ==========  ==========
+
+Each gate couples equally into IA and IB, so the charge of an edge enters
+both rings alike and leaves their difference. IA and IB carry 0.380 fF
+each inside rd_demod, nearly all of it to OUTP and OUTN (0.15 fF each).
+
+In rd_cmfb the start-up detector DET swings to VDD as the start-up path
+turns off, and the trim drive's nets PX, TL and VCTL move over the capture
+range. The capacitances from these into the sense and integrator nodes
+are given below (same run).
+
+===========  ==========
+Pair         C (fF)
+===========  ==========
+DET to INT   1.71
+TL to INT    0.12
+PX to INT    0.08
+VCTL to INT  0.02
+===========  ==========
+
+Most of DET to INT lies inside the start-up PMOS, between their DET gates
+and their INT drains, which are contacted over only 2 um of their width
+(doc/failures.rst, 6.6). No C line joins DET, PX, TL or VCTL to IA, IB,
+SC, SNS or the sense stack's inner nets. INT sees 5.8 fF from nets other
+than VSS, 2.0 fF of it from VDD, against its 3.2 pF capacitor. IA and IB carry 8.89 and 8.84 fF inside
+rd_cmfb and couple to each other by 0.46 fF where they cross between the
+sense rows (doc/failures.rst, 6.7).
+
+8.3 Pictures
+~~~~~~~~~~~~
+
+The pictures below show each drawn cell, rendered by ``make snapshot``
+with implants, wells and the cuts above li hidden.
+
+.. image:: rd_bias_layout.png
+
+.. image:: rd_gm_layout.png
+
+.. image:: rd_cmfb_layout.png
+
+.. image:: rd_demod_layout.png
+
+.. image:: rd_cco_pair_layout.png

@@ -12,6 +12,9 @@ The plan was reviewed before design work by reviewers who had no part in it.
 The table below keeps each finding with its failing case, its severity, the fix
 taken and the test or run that covers it. Where a cover waits for a part that
 is not built yet, the row says so, and the part is listed in signoff/pending.
+The rows, benches, faults and tests named as covers ran in the whole .ci/run
+of a clean clone of commit e53f414, on every block but rd_heater extracted,
+and a cover that names another run gives it in its row.
 
 .. list-table::
    :header-rows: 1
@@ -307,7 +310,8 @@ and the README gives its figures.
        deck and every chain deck.
      - rows cmfb_unity_gain, cmfb_phase_margin and cmfb_gain_margin at every
        corner; row oscillator_deadzone with rd_cmfb in the chain; row
-       startup.
+       startup. rd_cmfb is now drawn and extracted in every chain deck,
+       where IA and IB couple by 0.46 fF inside it (doc/failures.rst, 6.7).
    * - DR22
      - A centre-current tolerance of 25 % at 3 sigma does not fit the
        signal's absolute current, which takes 0.58 to 0.68 uA of a ring
