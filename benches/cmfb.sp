@@ -67,6 +67,9 @@ VINJ   vctlj  vctl   dc 0  ac 0
 IINJ   0      vctlj  dc 0  ac 0
 VLOAD  vctlj  vctlg  0
 
+* integrator probe, zero at DC
+IPROBE 0      xcmfb.int  dc 0  ac 0
+
 *------------------------------------------------------------------------------
 * analysis
 *------------------------------------------------------------------------------
@@ -90,11 +93,21 @@ foreach point 1 2 3
   * balance check
   * When Newton fails, ngspice falls back to a pseudo-transient whose end
   * state can leave the integrator unbalanced. A balanced INT stays put in a
-  * short transient from the same operating point: INT integrates 0.125 uA
-  * on 3.2 pF, so 0.02 mV in 200 ns is 0.3 nA. A refused operating point is
-  * tried again with another gmin and reltol, which the .ac runs then keep.
+  * short transient from the same operating point. The check allows 0.3 nA
+  * into INT, 0.25 % of the 0.125 uA that it integrates, and turns it into a
+  * drift in 200 ns with the capacitance measured at INT, 0.019 mV on
+  * 3.2 pF. A capacitance taken as given would refuse every Newton point of
+  * a smaller integrator. A refused operating point is tried again with
+  * another gmin and reltol, which the .ac runs then keep.
   alter vinj acmag = 0
   alter iinj acmag = 0
+  alter iprobe acmag = 1
+  ac lin 1 10meg 10meg
+  let int_pf = 1e12 / (2 * pi * 10e6 * mag(v(xcmfb.int)))
+  let drift_limit_mv = 1e3 * 0.3e-9 * 200e-9 / (int_pf * 1e-12)
+  set int_pf = "$&int_pf"
+  set drift_limit_mv = "$&drift_limit_mv"
+  alter iprobe acmag = 0
   set balanced = 0
   foreach tolerance 1e-3 1e-4
     foreach conductance 1e-12 1e-13 1e-14 1e-11
@@ -104,9 +117,10 @@ foreach point 1 2 3
         meas tran int_start find v(xcmfb.int) at=2n
         meas tran int_end find v(xcmfb.int) at=200n
         let int_drift_mv = 1e3 * abs(int_end - int_start)
-        if int_drift_mv < 0.02
+        if int_drift_mv < $drift_limit_mv
           set balanced = 1
           echo "{$prefix}_int_drift_mv = $&int_drift_mv"
+          echo "{$prefix}_int_pf = $int_pf"
         else
           echo "operating point refused at gmin $conductance and reltol $tolerance: INT drifts $&int_drift_mv mV"
         end

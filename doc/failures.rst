@@ -480,17 +480,26 @@ figure names the run that gave it.
    (408.2 kHz, 37.3 deg of phase margin) and fast (384.0 kHz), but at slow
    the cmfb bench refused all eight operating points and the run ended in
    an ngspice error, so the fault check found no row that went from pass to
-   fail. The bench's balance check allows INT to move 0.02 mV in 200 ns,
-   which is 0.3 nA on the 3.2 pF that it was set for. On 0.32 pF the
-   operating points that Newton found moved INT by 0.020 to 0.030 mV, a
-   residual of 30 to 50 pA, and the four tries at reltol=1e-4 fell back to
-   pseudo-transients that left INT drifting by 0.12 to 1 mV in 200 ns. A pseudo-transient of 100 us, as the
-   centre bench now runs (7.5), ran over 8 CPU minutes on its first try at
-   slow and was stopped. On the schematic rd_cmfb the same fault had been
-   caught at every corner. The check would need the integrator's own
-   capacitance to judge balance as a current, which the bench does not
-   measure. The fault stays planted and is listed in signoff/pending as a
-   miss, and its refused runs cost 13.6 CPU minutes in the whole run.
+   fail and the run ended SIGNOFF FAIL. The bench's balance check allowed
+   INT to move 0.02 mV in 200 ns, which is 0.3 nA on the 3.2 pF that it was
+   set for. On the small capacitor the operating points that Newton found
+   moved INT by 0.020 to 0.030 mV, a residual of 50 to 80 pA, and the four
+   tries at reltol=1e-4 fell back to pseudo-transients that left INT
+   drifting by 0.12 to 1 mV in 200 ns. Those refused runs took 13.6 CPU
+   minutes. A pseudo-transient of 100 us, as the centre bench runs (7.5),
+   ran over 8 CPU minutes on its first try at slow and was stopped.
+
+   The cmfb bench now measures the capacitance at INT with a 10 MHz AC
+   probe that carries no DC, and allows 0.3 nA as a drift on that
+   capacitance. It reads 3.86 pF at slow on the drawn cell (0.016 mV
+   allowed) and 0.51 pF with the fault (0.12 mV). With it the design's
+   figures at all three corners were the same as in the whole run, with
+   the same operating points accepted at the first try, and the fault was
+   caught at every corner, 424, 408 and 384 kHz of unity gain at slow,
+   typical and fast (signoff sim cmfb with and without the patch, commit
+   e53f414 with the new bench). The centre and capture benches keep their
+   fixed 0.02 mV, because no planted fault changes their integrator and
+   their accepted drifts in the whole run were at most 0.0052 mV.
 
 8. Model
 --------
