@@ -13,7 +13,7 @@ The table below keeps each finding with its failing case, its severity, the fix
 taken and the test or run that covers it. Where a cover waits for a part that
 is not built yet, the row says so, and the part is listed in signoff/pending.
 The rows, benches, faults and tests named as covers ran in the whole .ci/run
-of a clean clone of commit e53f414, on every block but rd_heater extracted,
+of a clean clone of commit 76e465f, on every block but rd_heater extracted,
 and a cover that names another run gives it in its row.
 
 .. list-table::

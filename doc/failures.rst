@@ -368,6 +368,18 @@ figure names the run that gave it.
    clean clone of commit 247c028), against 3.06 % on the schematic
    rd_cmfb.
 
+6.8 Planted faults on the drawn cells
+   Once rd_demod and rd_cmfb were drawn, a patch to their schematics alone
+   no longer reached the chain decks, which simulate the extracted layouts
+   (the same as 6.4). The faults short_overlap_delay, cmfb_small_capacitor
+   and cmfb_half_tail now enter the same slip in the layout script and the
+   schematic, so the patched cell still passes LVS, and signoff rebuilds
+   the layouts before it simulates them. In the whole .ci/run of commit
+   76e465f the overlap fell to 0.07, 0.15 and 0.34 ns at fast, typical and
+   slow against the 0.2 ns minimum, the unity gain rose to 384, 408 and
+   424 kHz against 100 kHz, and the centre current with 2.5 uA given rose
+   to +113.6, +116.2 and +116.7 %.
+
 7. Benches
 ----------
 
