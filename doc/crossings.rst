@@ -36,9 +36,10 @@ outside CI, and CI does not repeat them.
 
    signoff sim benches/crossings.toml BENCH --corner CORNER -j 1 --out /tmp/crossings/BENCH_CORNER
 
-rd_cco_pair and rd_gm are simulated from their extracted layouts (Magic,
-from build/layout), and rd_bias, rd_demod and the kit's hd cells from their
-schematics. The noise bench carries the input_noise row's temperature of
+In sections 3 to 7, rd_cco_pair and rd_gm are simulated from their
+extracted layouts (Magic, from build/layout), and rd_bias, rd_demod and the
+kit's hd cells from their schematics. Section 8 repeats the benches that
+the later drawn cells touch, with every block but rd_heater extracted. The noise bench carries the input_noise row's temperature of
 125 C to every corner, so at slow and slow_passives_low it was also run at
 the corners' own -40 C with ``--at temp=-40``. At slow_passives_low it was
 run once more with ``--at temp=125``, which gave the same figures as the
@@ -298,3 +299,38 @@ taken and with 2.5 uA given a side.
 
 Every figure is met. The low capacitors again give the highest unity gain,
 78.1 kHz at the working point.
+
+8. Drawn bias, demodulator and centre loop
+------------------------------------------
+
+Once rd_bias, rd_cmfb and rd_demod were drawn, the benches of the blocks
+that they touch were run again at the three crossings on a clean clone of
+commit 76e465f, with every block but rd_heater from its extracted layout
+and without mismatch samples::
+
+   signoff sim benches/crossings.toml centre cmfb capture demod startup noise --corner fast_low_supply,slow_passives_low,fast_passives_high --samples 0 -j 8
+
+The table below gives the figures.
+
+=============================  ===============  =================  ===================
+Row                            fast_low_supply  slow_passives_low  fast_passives_high
+=============================  ===============  =================  ===================
+centre_current (+-15 %)        -1.13            +3.88              -0.52
+capture_taken (+-15 %)         -1.23            +3.78              -0.60
+capture_given (+-15 %)         -1.02            +3.97              -0.44
+cmfb_unity_gain (100 kHz max)  54.1             74.6               44.3
+cmfb_phase_margin (60 deg)     82.0             81.0               83.5
+cmfb_gain_margin (10 dB)       23.6             22.5               25.4
+demod_overlap (0.2 ns min)     1.248            1.446              0.897
+input_noise (30 nV/rtHz)       19.17            18.30              18.18
+startup (20 us max)            20.46, missed    15.88              20.19, missed
+=============================  ===============  =================  ===================
+
+Every row but startup is met. The start-up time misses at both fast
+crossings, where the rings' centre current settles last (20.27 and
+19.27 us), and is listed in signoff/pending as startup_crossings
+(doc/failures.rst, 9.6). The taken and given unity gains at
+slow_passives_low read 44.4 and 72.3 kHz, with phase margins of 82.7 and
+82.0 deg and gain margins of 24.6 and 23.4 dB. The start-up paths pass at
+most 1.3 pA at the capture extremes.
+

@@ -686,6 +686,19 @@ figure names the run that gave it.
    4.20 uA at slow, typical and fast (centre bench), against 3.5 to 3.8 uA
    before. Sections 9.2 and 9.3 describe the loop before this change.
 
+9.6 Start-up over 20 us at the hot crossings
+   With every block but rd_heater extracted, the startup bench read
+   20.46 us at ff, 1.62 V and 125 C and 20.19 us at ff, 1.98 V and 125 C
+   with high passives, against its 20 us limit, and 15.88 us at ss,
+   1.62 V and -40 C with low passives (signoff sim benches/crossings.toml
+   startup on a clean clone of commit 76e465f). The rings' centre current
+   settles last, at 20.27 and 19.27 us, after VCTL at 14.27 and 11.77 us.
+   With rd_bias, rd_cmfb and rd_demod from their schematics the first
+   crossing had read 16.30 us, and at the sign-off corners the row now
+   reads 13.38, 17.48 and 12.80 us against 14.27, 15.96 and 14.42 before.
+   The cause in the drawn cells is not isolated and no fix was tried. The
+   case is listed in signoff/pending as startup_crossings.
+
 10. Temperature
 ---------------
 
