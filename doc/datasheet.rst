@@ -696,7 +696,7 @@ simulates the five from their extracted netlists (capacitance only). Each
 cell is extracted alone and the wiring between the cells is not drawn, so
 no coupling between two cells is extracted. The table below gives each
 cell's bounding-box area and the wiring capacitance that extraction adds,
-as signoff reports them (whole .ci/run of commit e53f414).
+as signoff reports them (whole .ci/run of commit 76e465f).
 
 ============  ===========  ===========  =========================================
 Cell          Area (um2)   Wiring (fF)  Row of its own configuration
@@ -711,7 +711,7 @@ rd_cco_pair   1138.9       129.5        linearity_a, 2 % max
 rd_cmfb is the largest cell, because its 3.2 pF integrating capacitor alone
 takes 40 x 40 um and its sixteen reference units are 9 um long each.
 
-8.2 Coupling into the rings' inputs
+8.2 Coupling in the extracted cells
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The switch gates of rd_demod swing rail to rail at every commutation, and
@@ -719,7 +719,7 @@ each edge couples charge into IA and IB. The table below gives every
 capacitance in the extracted rd_demod between a logic or gate net and the
 switch terminals, read from the C lines of the netlist that
 ``signoff run signoff/rd_demod.toml`` writes (whole .ci/run of commit
-e53f414). No other logic net (GAX, GAD, GBX, GBD, Q, QN, REFS, X1 to X3,
+76e465f). No other logic net (GAX, GAD, GBX, GBD, Q, QN, REFS, X1 to X3,
 R0N, R45N, SELN), no control input and not VDD has a C line to IA, IB,
 OUTP or OUTN.
 
@@ -755,6 +755,15 @@ SC, SNS or the sense stack's inner nets. INT sees 5.8 fF from nets other
 than VSS, 2.0 fF of it from VDD, against its 3.2 pF capacitor. IA and IB carry 8.89 and 8.84 fF inside
 rd_cmfb and couple to each other by 0.46 fF where they cross between the
 sense rows (doc/failures.rst, 6.7).
+
+rd_bias has no full-swing net. Its mirror gate VBN sees no C line from
+VDD and 0.01 to 0.02 fF from IBIAS, VBNC and VBP, so the long wire from the
+5 uA pad reaches VBN only through the resistor. IBIAS couples 0.64 fF to
+VBNC and 0.20 fF to VBP. The PMOS bias lines VBP and VBPC couple 3.2 and
+5.5 fF to VDD through their gate bars inside the well, which only ties them
+to the supply that their devices are referred to, and VBNC sees 1.7 fF
+from VDD where its bar runs beside the well tap (same run, netlist of
+``signoff run signoff/rd_bias.toml``).
 
 8.3 Pictures
 ~~~~~~~~~~~~
