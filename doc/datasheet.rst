@@ -162,7 +162,10 @@ Parameter                      Min      Typ      Max      Unit     Bench source
 Supply VDD                     1.62     1.8      1.98     V
 Heater supply VDDH             1.62     1.8      1.98     V        follows VDD at each corner
 Temperature                    -40      27       125      C
-Reference current IBIAS                 5                 uA       10 Mohm and 1 pF
+Reference current IBIAS                 5                 uA       10 Mohm and 1 pF, returned
+                                                                   to VDD in the block benches
+                                                                   and to ground in the loop
+                                                                   bench
 CLK_HEAT frequency                      80                kHz      100 ohm, 1 ns edges
 ETF phase                      5                 40       deg
 ETF fundamental                         2                 mV       at the typical heater power
@@ -244,9 +247,14 @@ typical, +0.67 and +1.15 at slow and +0.88 and +0.49 at fast. The supply
 current is the mean VDD current over the settled conversion without the
 heater and the 5 uA reference, with the 4.05 uA of rd_cmfb, and the loop
 runs read 56.0 uA at slow and 69.1 uA at fast, where
-no row judges it. The start-up time runs from the start of the 10 us
-supply ramp until the bias, the rings' centre current and both rings'
-frequencies are within 1 % of their final values. The open-loop gain is the
+no row judges it. It leaves out the control logic's own current, because
+rd_control is simulated as a digital model that draws none; only its
+boundary inverters are included. The start-up time runs from the start of
+the 10 us supply ramp until the bias, the rings' centre current and both
+rings' frequencies are within 1 % of their final values. The start-up
+figures are taken with the reference's 10 Mohm returned to VDD, which gives
+rd_bias slightly more than 5 uA. At the fast corner the start-up time
+lengthens when the reference delivers less. The open-loop gain is the
 mean swap-signed count difference a period over 16 HOLD periods at 40 deg,
 read from the rings' interpolated tap edges. The noise is estimated from
 .noise with the switches held, because ngspice has no periodic noise
