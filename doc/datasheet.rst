@@ -247,11 +247,11 @@ typical, +0.67 and +1.15 at slow and +0.88 and +0.49 at fast. The supply
 current is the mean VDD current over the settled conversion without the
 heater and the 5 uA reference, with the 4.05 uA of rd_cmfb, and the loop
 runs read 56.0 uA at slow and 69.1 uA at fast, where
-no row judges it. It leaves out the control logic's own current, because
-rd_control is simulated as a digital model that draws none; only its
-boundary inverters are included. The start-up time runs from the start of
-the 10 us supply ramp until the bias, the rings' centre current and both
-rings' frequencies are within 1 % of their final values. The start-up
+no row judges it. The supply current leaves out the control logic's own
+current, because rd_control is simulated as a digital model that draws none;
+only its boundary inverters are included. The start-up time runs from the
+start of the 10 us supply ramp until the bias, the rings' centre current and
+both rings' frequencies are within 1 % of their final values. The start-up
 figures are taken with the reference's 10 Mohm returned to VDD, which gives
 rd_bias slightly more than 5 uA. At the fast corner the start-up time
 lengthens when the reference delivers less. The open-loop gain is the
