@@ -257,7 +257,7 @@ def nmos_row(pen):
 
     # substrate tap down the side of the tall XMV1, within the latch-up distance
     row.box("tap", -0.7, 0.0, -0.36, 17.5)
-    row.box("psdm", -0.825, 0.0, -0.235, 17.625)
+    row.box("psdm", -0.825, -0.125, -0.235, 17.625)   # 0.125 um past the tap at both ends (psd.5a)
     for k in range(int(17.0 / 0.34)):
         row.square("licon", -0.53, 0.5 + 0.34 * k, 0.17)
     row.box("li", -0.7, 0.0, -0.36, 17.5)
