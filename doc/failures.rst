@@ -380,6 +380,19 @@ figure names the run that gave it.
    424 kHz against 100 kHz, and the centre current with 2.5 uA given rose
    to +113.6, +116.2 and +116.7 %.
 
+6.9 Side tap of rd_cmfb short of its psdm
+   The psdm of the substrate tap down the side of XMV1 reached 0.125 um
+   past the tap at its far end only. At the end that joins the tap row,
+   the tap's corner from x = -0.7 to -0.625 um at y = 22.97 um had no
+   psdm enclosure against the 0.125 um of psd.5a. The kit's KLayout deck
+   has no psd.5a rule and Magic's rules check it only across a butted
+   junction, so the cell's own configuration passed DRC with it. The psdm
+   now ends 0.125 um past the tap at both ends, flush with the tap row's
+   psdm. Magic's extracted netlist of rd_cmfb is the same line for line
+   (signoff run signoff/rd_cmfb.toml --only drawn before and after), and
+   the whole .ci/run of commit 651a734 read the centre current at +2.43,
+   +3.88 and -0.52 % at typical, slow and fast, as before.
+
 7. Benches
 ----------
 
